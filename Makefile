@@ -1,0 +1,50 @@
+# huaca-rail build and runs
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELLS_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIG := signoff/huaca_rail.toml
+CORNER ?= tt
+CORNERS := tt ss_cold ff_hot
+PYTHON ?= python3
+
+.PHONY: all mc test typical signoff leakage zcd-lv wake clean
+
+all: build/mc/mc_cosim.vvp build/mc/mc_gates.sp
+
+# mode controller for d_cosim
+build/mc/mc_cosim.vvp: rtl/mc.sv bench/mc_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s mc_cosim -o $@ rtl/mc.sv bench/mc_cosim.sv
+
+# mode controller as sg13g2 gates, for the idle and power-down benches
+build/mc/mc.json: rtl/mc.sv flow/synth.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(CELLS_LIB) yosys -q -l build/mc/synth.log -c flow/synth.tcl
+
+build/mc/mc_gates.sp: build/mc/mc.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py build/mc/mc.json $(CELLS_SPICE) --top mc --output $@
+
+mc: all
+
+# the converter at one corner, all its benches' figures
+typical: all
+	for bench in load300 dvfs idle powerdown droop bias_start bias_loop; do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# design-review runs, printed and recorded in doc/design_review.rst
+leakage:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) leakage --corner $$corner || exit 1; done
+
+zcd-lv:
+	signoff sim $(CONFIG) zcd_block --corner ff_hot
+
+wake: all
+	signoff sim $(CONFIG) wake --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+load300: efficiency, regulation and ripple at a 300 uA load
+.include cir/huaca_rail.sp
+.include bench/board.sp
+.include bench/soc_pins.sp
+.include bench/mc_cosim.sp
+.include bench/code_table.sp
+.include bench/trim.sp
+
+* supplies, reference, board
+vvin vinsrc 0 {vin}
+vvddl vddlsrc 0 {vdd}
+vvref vrefsrc 0 {vref}
+vsoc vsoc 0 {vdd}
+xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
+
+* pins
+vclk clksrc 0 pulse(0 {vdd} 2u 3n 3n {0.5/32768} {1/32768})
+vpd pdsrc 0 0
+vdvs dvssrc 0 0
+xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtrim3 gtrim2 gtrim1 gtrim0 soc_pins
++ b5={ton_b5} b4={ton_b4} b3={ton_b3} b2={ton_b2} b1={ton_b1} b0={ton_b0}
++ g3={trim_b3} g2={trim_b2} g1={trim_b1} g0={trim_b0}
+
+* load sink
+vload vout load 0
+iload load 0 300u
+
+xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
++ gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
+
+* rail settled at the reference
+.ic v(vout)={vref} v(xboard.nc)=0
+
+.control
+save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)
+tran 5n 492u
+let vcap = v(vout) - v(xboard.nc)
+let vin = v(vinsrc)
+let vddl = v(vddlsrc)
+let ivin = i(vvin)
+let ivddl = i(vvddl)
+let iload = i(vload)
+let clk = v(clk32k)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt vout vcap vin ivin vddl ivddl iload clk vref
+.endc
+.end

@@ -1,0 +1,12 @@
+yosys -import
+set liberty $::env(LIBERTY)
+
+read_slang rtl/mc.sv --top mc
+hierarchy -top mc
+synth -top mc -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+opt_clean
+stat -liberty $liberty
+write_json build/mc/mc.json
+write_verilog -noattr build/mc/mc_gates.v
