@@ -136,7 +136,7 @@ def converter_deck(env, code, step_time, stop):
     if step_time is None:
         load = "iload vout 0 10u"
         save = "save v(xdut.lson) v(vout)"
-        tail = """meas tran tls when v(xdut.lson)={vdd/2} fall=1 from=100u
+        tail = f"""meas tran tls when v(xdut.lson)={env["vdd"] / 2} fall=1 from=100u
 print tls"""
     else:
         load = f"iload vout 0 pwl(0 10u {step_time:.12g} 10u {step_time + 100e-9:.12g} 5m)"
@@ -156,9 +156,9 @@ print droop_mv"""
 .include mc_cosim.sp
 .param vref = {VREF}
 vvin vinsrc 0 {{vin}}
-vvddl vddlsrc 0 {{vdd}}
+vvddl vddlsrc 0 pwl(0 0 10u {{vdd}})
 vvref vrefsrc 0 {VREF}
-vsoc vsoc 0 {{vdd}}
+vsoc vsoc 0 pwl(0 0 10u {{vdd}})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
 vclk clksrc 0 pulse(0 {{vdd}} 2u 3n 3n {{0.5/32768}} {{1/32768}})
 vpd pdsrc 0 0

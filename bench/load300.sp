@@ -6,11 +6,11 @@ load300: efficiency, regulation and ripple at a 300 uA load
 .include bench/code_table.sp
 .include bench/trim.sp
 
-* supplies, reference, board
+* VDDL ramps from zero with PD low, reference, board
 vvin vinsrc 0 {vin}
-vvddl vddlsrc 0 {vdd}
+vvddl vddlsrc 0 pwl(0 0 10u {vdd})
 vvref vrefsrc 0 {vref}
-vsoc vsoc 0 {vdd}
+vsoc vsoc 0 pwl(0 0 10u {vdd})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
 
 * pins

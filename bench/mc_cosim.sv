@@ -20,7 +20,6 @@ module mc_cosim (
     output logic code2,
     output logic code1,
     output logic code0,
-    output logic wake,
     output logic ready,
     output logic mode1,
     output logic mode0
@@ -41,7 +40,6 @@ module mc_cosim (
       .cmp  (cmp),
       .ton  ({ton5, ton4, ton3, ton2, ton1, ton0}),
       .code ({code5, code4, code3, code2, code1, code0}),
-      .wake (wake),
       .ready(ready),
       .mode ({mode1, mode0})
   );

@@ -9,9 +9,9 @@ powerdown: PD rises inside a high-side pulse of a 5 mA burst, then DVS toggles
 
 * supplies, reference, board
 vvin vinsrc 0 {vin}
-vvddl vddlsrc 0 {vdd}
+vvddl vddlsrc 0 pwl(0 0 10u {vdd})
 vvref vrefsrc 0 {vref}
-vsoc vsoc 0 {vdd}
+vsoc vsoc 0 pwl(0 0 10u {vdd})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
 
 * pins; PD comes from the trigger below, DVS pulses after it
@@ -44,17 +44,19 @@ xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 .ic v(vout)={vref} v(xboard.nc)=0
 
 .control
-save i(vvin) i(vvddl) v(pd) v(xdut.hson) v(xdut.lson) v(lx)
+save i(vvin) i(vvddl) v(pd) v(vsoc) v(xdut.hson) v(xdut.lson) v(lx)
 tran 10n 260u
-meas tran tpd when v(pd)={vdd/2} rise=1
-meas tran hs_at_pd find v(xdut.hson) when v(pd)={vdd/2} rise=1
+meas tran vdd_run find v(vsoc) at=1u
+let half = vdd_run/2
+meas tran tpd when v(pd)=$&half rise=1
+meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1
 let tfrom = tpd + 50e-6
 let tto = tpd + 150e-6
 meas tran ipd_vin avg i(vvin) from=$&tfrom to=$&tto
 meas tran ipd_vddl avg i(vvddl) from=$&tfrom to=$&tto
 meas tran hs_after max v(xdut.hson) from=$&tfrom to=$&tto
 let ipd_na = -(ipd_vin + ipd_vddl)*1e9
-let pd_in_pulse = hs_at_pd/{vdd}
+let pd_in_pulse = hs_at_pd/vdd_run
 print ipd_na pd_in_pulse
 .endc
 .end

@@ -12,10 +12,10 @@ xos VDDL VSS osrun code0 code1 code2 code3 code4 code5 osend oneshot
 * pulse path and mode controller, behind the power-down header
 xapg VDDL VSS PD biasok CLK32K det DVS cmp done osend zcd
 + cmpclk hson lson osrun zcden rstb vddsw
-+ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 wakeraw readyraw moderaw1 moderaw0
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 readyraw moderaw1 moderaw0
 + code5 code4 code3 code2 code1 code0 READY MODE1 MODE0 apg
 xmc vddsw VSS CLK32K rstb det DVS cmp TON5 TON4 TON3 TON2 TON1 TON0
-+ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 wakeraw readyraw moderaw1 moderaw0 mc
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 readyraw moderaw1 moderaw0 mc
 
 * power stage
 xlshs VDDL VIN VSS hson hsreq lvshift

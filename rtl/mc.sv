@@ -8,7 +8,6 @@ module mc (
     input  logic       cmp,
     input  logic [5:0] ton,
     output logic [5:0] code,
-    output logic       wake,
     output logic       ready,
     output logic [1:0] mode
 );
@@ -71,7 +70,6 @@ module mc (
   // so a heavy load is still served while the rail tracks
   assign half = (state == WAKE) || (dvs && !(dvs_sync[1] && det));
   assign code = half ? {1'b0, ton[5:1]} : ton;
-  assign wake = (state == WAKE);
   assign mode = state;
 
 endmodule

@@ -1,0 +1,49 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and the fix or the state it was left in. Figures are from schematic runs at the typical corner unless a corner is named.
+
+## Whole circuit
+
+**Whole-circuit transients stop with "timestep too small".** Every transient of the complete converter stops within the first tens of microseconds, always at an event in the pulse path: the reset release when BIAS_OK rises, the header turning on when PD falls, or the one-shot's end. Cells that only sit there report the trouble (a delay gate's output, LX, even VDDL). The same deck runs on with a 10 ps step limit, which is far too slow for a 492 us run. Attempts recorded, none of which cleared it: trapezoidal and Gear integration at reltol 1e-3 and 1e-4, backward Euler (Gear, maxord 1), abstol from 1e-15 to 1e-9, vntol up to 1e-3, trtol 1 to 50, xtrtol 7, itl4 up to 200, rshunt 1e9 to 1e14, cshunt, gmin 1e-9, pivtol and pivrel, KLU, newtrunc, step limits from 0.5 ns to 100 ns, slower reference edges, a decoupled switched rail, ideal resistors in place of the kit resistors, and a copy of the MOS cards with gate current and GIDL switched off. Backward Euler came furthest (185 us of load300 before stopping). The kit's own issue list holds a report of a glitch in the PSP gate capacitance that causes time-step failures in transient ("Glitch in capacitance evaluation", IHP Open PDK issue tracker), which matches what is seen. The converter's rows stay open until this is solved.
+
+**The pulse path fired on runt edge pulses.** The first apg took its start requests from edge detectors built from delay gates, about 0.3 ns wide, and the simulator stepped over them. Requests are now SR latches held until the comparison starts, so no request is narrower than a gate's own transition.
+
+**Wake paced comparisons for up to two CLK32K periods.** The wake hold came from the mode controller, which leaves wake only after its synchroniser has seen a decision that fired no pulse. The comparator ran every Ton for up to 60 us. Wake is now a latch in the pulse path, set by the reset and cleared by the first decision that fires no pulse. The controller keeps the half on-time and READY.
+
+**VOUT discharged into VIN at power-up.** With VIN ramped from zero and VOUT preset, the high-side PMOS's drain junction carried VOUT down to 0.37 V in 20 us. The benches keep VIN up and ramp only VDDL, as the SoC does.
+
+**The controller never reset in co-simulation.** d_cosim passes an input to Icarus only when it changes, so a reset held low from time zero never reached the flops, and the state stayed unknown. The co-simulation wrapper adds a start-up reset pulse, and the code pins settle 20 ns after time zero so that their levels arrive as events.
+
+**The operating point did not converge with all supplies up.** Gmin and source stepping both failed on the full circuit. The benches start from VDDL at zero with PD low and ramp it in 10 us, which also exercises the reset at wake.
+
+## Reference and detector
+
+- Long-L core NMOS are nearly native (5 to 35 mV of VGS at 3 nA) and leak up to 7 nA/um at ff_hot. The mirror units are W/L 0.0375, switches and logic stay at minimum length, and power-down switches sit in series with the core resistor and the detector tail.
+- A 1 uA start-up kick overcharged the resistor's capacitance and took 25 us to recover. The kick is 0.2 uA and stops once the PMOS mirror lifts its sense node.
+- A start-up detector ratioed against NB latched with the kick on. The sense node is pulled up by the PB mirror and down only by leakage.
+- At ss_cold, picoamp mirror currents lifted the sense node during the supply ramp and the kick never fired. A 50 fF capacitor holds the node.
+- The positive-feedback loop gain peaked at 0.82 near 100 kHz, where the resistor's capacitance bypasses the degeneration. 0.3 pF on NB brings the peak to 0.35.
+- BIAS_OK counted during the start-up overshoot and rose early. Its timer is held reset until the kick has ended. The ff_hot ramp case is still marginal (BIAS_OK at 9.9 us, current within 10% at 10.2 us).
+- Current-injection trim pulled the reference-side load to VDDL when idle and cost 1.7 us, with steps up to 3.6 mV. Each trim bit now moves load fingers from one side to the other, about 2 mV a step.
+- Cross-coupled loads with finger steering tripled the second-stage current with code. The cross-coupling was removed and the second-stage mirrors have 12 fingers.
+- A long output NMOS was native at ff_hot, so the guard band fell to 7 mV and DET glitched at wake. The device is L = 0.2 um and a short timer holds DET low after PD falls.
+
+## Comparator, one-shot and zero-current comparator
+
+- Kickback from a fast tail moved VREF (1 kohm, 10 pF) by 6 mV and the SR latch loaded the outputs unequally, giving 7 mV of offset. A weak tail and inverters in front of a NOR latch bring it to 0.3 mV.
+- A larger regeneration latch dropped both outputs to 0.5 V before deciding, and CMP and DONE glitched. The latch went back to 2/1 um devices and the offset is taken from a wider, shorter input pair.
+- The tail node recharges the input pair's channel every clock, and a 12 um2 pair cost 8.3 nA at 32 kHz. The pair is 6 um2.
+- An RC on rsil and MIM alone cannot hold 15% on-time accuracy, because rsil and the MIM move together over corners and rsil drifts 3100 ppm/K. The charging resistor is rppd and the threshold divider mixes rsil and rhigh over rppd so that the drifts cancel.
+- A 5 to 8.5 ns comparator delay put code 4 at +16%. Double bias, smaller devices and a base capacitor of a third of a unit absorb the fixed delay.
+- A 60 um sampling switch against a 6 um clamp let the zero-current comparator's input reach -0.68 V while the low-side gate rose with LX still at -0.7 V. A 20 um switch, a 40 um clamp and a delayed clamp release keep it within -75 mV.
+- A PMOS current injected to cancel M1's current went the wrong way, and with a 2 kohm series resistor it tripped at 30 mA. Both were removed and M1's current through the switch is part of the designed offset.
+- With M1's drain near 0.23 V the second stage tripped above balance, adding 1.5 mV of offset. The second-stage device now matches M2's current density.
+
+## Power stage
+
+- Junction areas given in square metres as plain numbers were 10^6 too large and showed 35 pA/um2 of leakage. They are given in p (um2), and the leakage turned out to be set by the junction perimeter.
+- A single 0.3/10 um reset PMOS in the level shifter drew up to 260 nA while IN was high at VIN 2.5 V. Three in series bring it to 57 to 87 nA, during the on-time only.
+- A reset strong enough to beat the set NMOS with IN at 0.6 V would need microamps in the on state. It is weak, so the pulse-path clamps must hold IN low while VDDL is low.
+- A weak sense PMOS gave 5.4 ns of dead time at ss_cold. A 1:8 skew with a 1/0.45 um PMOS gives 3.6 ns.
+- An rppd RC meant to flatten the dead time over corners added more at ss than at ff. It was removed and the tapers upsized.
+- The stage bench's .ic on the output capacitor was lost when the operating point fell back to gmin stepping, so the peak current read 75 mA. The capacitors start charged with ic= and uic.
