@@ -23,11 +23,12 @@ xcrl rlin VSS cap_cmim w=6u l=6u
 xclp clamp rlin VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcln clamp rlin VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* blanking, about 60 ns after sampling starts so the bias has settled; resets at once
+* blanking, about 30 ns after sampling starts so the bias has settled; resets at once
+* a longer blank outlasts the low-side phase of a half pulse in wake
 xbdp bdin sab VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbdn bdin sab VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrbd bdin bd VSS rppd w=0.5u l=270u b=0 m=1
-xcbd bd VSS cap_cmim w=20u l=20u
+xcbd bd VSS cap_cmim w=14u l=14u
 xbdr bd sab VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrdp1 rdb bd VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdn1 rdb bd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -59,12 +59,12 @@ First review
      - The zero-current comparator was wired to LX with sg13_lv devices, which see 2.5 V during the on-time and -0.7 V in the dead time.
      - serious
      - LX is sampled through an sg13_hv_nmos switch driven by the low-side gate and the input is clamped to VSS while the switch is open.
-     - make zcd-lv (zcd_block at ff_hot, VIN 2.5 V): lv_max_v 1.47 V, the largest voltage across any terminal pair of an sg13_lv device, which is VDDL itself. The sampled node stays within -75 mV and +13 mV.
+     - make zcd-lv (zcd_block at ff_hot, VIN 2.5 V): lv_max_v 1.47 V, the largest voltage across any terminal pair of an sg13_lv device, against VDDL of 1.32 V. The sampled node stays within -75 mV and +13 mV of VSS, so LX itself reaches no sg13_lv device. The pair that sees 0.15 V more than VDDL is not yet identified (pending).
    * - DR10
      - The 5 mA zero-current window is 2 mV at LX, and a 3-sigma early turn-off costs about 6% at 300 uA.
      - serious
      - The threshold is offset by design to cancel the delay to the low-side gate, with an estimated offset sigma of 0.5 mV.
-     - rows efficiency_mismatch and regulation_mismatch (5 samples). Not measured. zcd_block trip current 2.70 mA (tt), -0.83 mA (ss_cold), 5.48 mA (ff_hot), so ff_hot is outside the 5 mA window.
+     - rows efficiency_mismatch and regulation_mismatch (5 samples). Not measured. zcd_block trip current 2.80 mA (tt), -0.07 mA (ss_cold), 5.48 mA (ff_hot), so ff_hot is outside the 5 mA window.
    * - m1
      - Above about 0.5 mA the detector paces the rail, and the ripple at 300 uA is 40 to 52 mV against the 15 mV stretch row.
      - minor

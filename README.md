@@ -61,7 +61,7 @@ Every bench computes its code from this table (bench/code_table.sp). In wake and
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet) in the signoff run of 2026-12-21 on this commit, or from the make targets named, run the same day. "Not measured" rows have no figure because their run stops; signoff/pending gives each one's reason.
+Figures below come from the schematic (transistors, no layout yet): the rows from `signoff run signoff/huaca_rail.toml` and `signoff sim` of the same benches on 2026-12-21, the block figures from the block benches named, run the same day through `signoff sim` at each corner. "Not measured" rows have no figure because their run stops; signoff/pending gives each one's reason.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ Figures below come from the schematic (transistors, no layout yet) in the signof
 | regulation_tt | at most 2% | not measured | tt | transistors (load300) |
 | regulation | at most 2% | not measured | all | transistors (load300) |
 | regulation_mismatch | at most 2% | not measured | tt, 5 samples | transistors (load300) |
-| bias_startup | at most 40 us | 19.7 (tt), 33.1 (ss_cold), 10.2 (ff_hot) | all | transistors (bias_start) |
+| bias_startup | at most 40 us | 19.8 (tt), 33.1 (ss_cold), 10.2 (ff_hot) | all | transistors (bias_start) |
 | bias_loop | at most 0.7 | 0.354 (tt), 0.338 (ss_cold), 0.364 (ff_hot) | all | transistors (bias_loop) |
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
@@ -92,8 +92,8 @@ Block figures, schematic, from the block benches (make targets):
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | switch and driver leakage from VIN, nA (make leakage) | 0.78 | 0.24 | 81.3 | 10 (tt), 250 (ff_hot) |
-| largest voltage on a zcd sg13_lv device, V (make zcd-lv) | | | 1.47 | no LX on lv devices |
-| zcd trip current, mA (make zcd-lv) | | | 5.48 | within 5 mA of zero |
+| largest voltage on a zcd sg13_lv device, V (zcd_block) | 1.37 | 1.27 | 1.47 | no LX on lv devices |
+| zcd trip current, mA (zcd_block) | 2.80 | -0.07 | 5.48 | within 5 mA of zero |
 
 ## Running it
 
