@@ -106,7 +106,7 @@ Second review
    * - R4
      - At VIN 2.5 V a half pulse moves VOUT by about 7.5 mV, leaving no room in the 10 mV band for comparator offset or a slow one-shot.
      - serious
-     - Not fixed. The measured comparator offset sigma is 2.7 mV (20 samples) and the one-shot's slow end is +11% at ss_cold.
+     - Not fixed. The comparator offset sigma is 2.7 mV from a 20-seed mismatch sweep of the comparator run outside the sign-off configuration, and the one-shot's on-time is +10.4 to +11.0% at ss_cold (oneshot_block).
      - dvfs over mismatch and at VIN 2.5 V with slow passives is not built yet (pending).
    * - R5
      - Trimming the guard band again at each corner hides the drift of a part that is trimmed once at test.
