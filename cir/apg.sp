@@ -8,7 +8,7 @@
 * still ends through the zero-current comparator
 xoff pdoff busy PD VDDL VSS sg13g2_nor2b_1
 xhdr VDDSW pdoff VDDL VDDL sg13_lv_pmos w=16u l=0.13u ng=4 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* switched rail decoupling; also slows the rail's rise at wake to a few ns
+* switched rail decoupling for the cells' switching current
 xcsw VDDSW VSS cap_cmim w=30u l=30u
 
 * output clamps, hold every gated net low while the header is open
