@@ -104,6 +104,8 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
+A whole `bash .ci/run` on a clean clone took 46 minutes on 8 cores on 2026-12-21 and ended SIGNOFF OPEN with 20 pytest tests passed. Most of that time is whole-circuit runs that pass the reset release and then reach the 30-minute limit of a sign-off run, so no converter bench has a CPU time yet.
+
 Other targets: `make leakage` (switch and driver leakage at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V), `make wake` (wake-up from VOUT at 0 V with 300 uA).
 
 ## Layout of the repository
