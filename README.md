@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-The first cut of every block is built as transistors and runs in its own block bench at the three corners. The whole converter does not yet simulate: every whole-circuit transient stops with "timestep too small" within the first tens of microseconds, at an event in the pulse path (doc/design-notes.md lists the attempts). Until it does, no converter row is measured, including `regulation_tt`, and each stands in signoff/pending with that reason.
+The first cut of every block is built as transistors and runs in its own block bench at the three corners. The whole converter does not yet simulate: most whole-circuit transients stop with "timestep too small" at an event in the pulse path, usually the reset release when BIAS_OK rises, and the few that pass it run into the 30-minute limit of a sign-off run before their window ends (doc/design-notes.md lists the attempts). Until it does, no converter row is measured, including `regulation_tt`, and each stands in signoff/pending with that reason.
 
 ## Block diagram
 

@@ -4,7 +4,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## Whole circuit
 
-**Whole-circuit transients stop with "timestep too small".** Every transient of the complete converter stops within the first tens of microseconds, always at an event in the pulse path: the reset release when BIAS_OK rises, the header turning on when PD falls, or the one-shot's end. Cells that only sit there report the trouble (a delay gate's output, LX, even VDDL). The same deck runs on with a 10 ps step limit, which is far too slow for a 492 us run. Attempts recorded, none of which cleared it: trapezoidal and Gear integration at reltol 1e-3 and 1e-4, backward Euler (Gear, maxord 1), abstol from 1e-15 to 1e-9, vntol up to 1e-3, trtol 1 to 50, xtrtol 7, itl4 up to 200, rshunt 1e9 to 1e14, cshunt, gmin 1e-9, pivtol and pivrel, KLU, newtrunc, step limits from 0.5 ns to 100 ns, slower reference edges, a decoupled switched rail, ideal resistors in place of the kit resistors, and a copy of the MOS cards with gate current and GIDL switched off. Backward Euler came furthest (185 us of load300 before stopping). In the sign-off run some transients do pass the reset release and carry on: the droop bench's phase run at tt found the first PFM low-side turn-off at 185.5 us and stopped at 246 us, and a dvfs run at 10 uA reached the reference step at 110 us. The kit's own issue list holds a report of a glitch in the PSP gate capacitance that causes time-step failures in transient ("Glitch in capacitance evaluation", IHP Open PDK issue tracker), which matches what is seen. The converter's rows stay open until this is solved.
+**Whole-circuit transients stop with "timestep too small".** Transients of the complete converter stop at an event in the pulse path: the reset release when BIAS_OK rises, the header turning on when PD falls, or the one-shot's end. Cells that only sit there report the trouble (a delay gate's output, LX, even VDDL). The same deck runs on with a 10 ps step limit, which is far too slow for a 492 us run. Attempts recorded, none of which cleared it: trapezoidal and Gear integration at reltol 1e-3 and 1e-4, backward Euler (Gear, maxord 1), abstol from 1e-15 to 1e-9, vntol up to 1e-3, trtol 1 to 50, xtrtol 7, itl4 up to 200, rshunt 1e9 to 1e14, cshunt, gmin 1e-9, pivtol and pivrel, KLU, newtrunc, step limits from 0.5 ns to 100 ns, slower reference edges, a decoupled switched rail, ideal resistors in place of the kit resistors, and a copy of the MOS cards with gate current and GIDL switched off. Backward Euler came furthest (185 us of load300 before stopping). Some transients pass the reset release and carry on. In the sign-off run before the zero-current blank was shortened, the droop bench's phase run at tt found the first PFM low-side turn-off at 185.5 us and stopped at 246 us, and a dvfs run at 10 uA reached the reference step at 110 us. In the CI run after it (commit 0ae79a0), load300 at tt and VREF 0.8 V and the droop phase runs at ff_hot and on three mismatch samples got past the reset release and were stopped by the 30-minute limit of a sign-off run, schematic in every case. The kit's own issue list holds a report of a glitch in the PSP gate capacitance that causes time-step failures in transient ("Glitch in capacitance evaluation", IHP Open PDK issue tracker), which matches what is seen. The converter's rows stay open until this is solved.
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
 
