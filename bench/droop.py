@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Droop bench: detector trim search, then a 10 uA to 5 mA load step at the worst phase.
-
-The trim code is searched once per part at 27 C and VDDL 1.2 V, as a part is
-trimmed in test, and kept for the guard band and the step at the corner's own
-temperature and supply. The step follows the low-side turn-off of the first
-PFM pulse after 100 us, found in a first run of the same deck.
-"""
-
 import os
 import re
 import subprocess
@@ -16,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET_MV = 25.0
 BAND_MV = (20.0, 50.0)
 VREF = 0.8
+STOP = 330e-6
 
 
 class BenchError(Exception):
@@ -129,22 +122,10 @@ def pick_code(bands):
     return min(bands, key=lambda code: (abs(bands[code] - TARGET_MV), code))
 
 
-def converter_deck(env, code, step_time, stop):
+def converter_deck(env, code):
     cosim = open(os.path.join(ROOT, "bench", "mc_cosim.sp")).read().replace("$ROOT", ROOT)
     with open(os.path.join(env["dir"], "mc_cosim.sp"), "w") as handle:
         handle.write(cosim)
-    if step_time is None:
-        load = "iload vout 0 10u"
-        save = "save v(xdut.lson) v(vout)"
-        tail = f"""meas tran tls when v(xdut.lson)={env["vdd"] / 2} fall=1 from=100u
-print tls"""
-    else:
-        load = f"iload vout 0 pwl(0 10u {step_time:.12g} 10u {step_time + 100e-9:.12g} 5m)"
-        save = "save v(vout)"
-        tail = f"""meas tran vstep find v(vout) at={step_time:.12g}
-meas tran vmin min v(vout) from={step_time:.12g} to={stop:.12g}
-let droop_mv = (vstep - vmin)*1e3
-print droop_mv"""
     includes = "\n".join(
         f".include {os.path.join(ROOT, name)}"
         for name in ("cir/huaca_rail.sp", "bench/board.sp", "bench/soc_pins.sp", "bench/code_table.sp")
@@ -155,25 +136,61 @@ print droop_mv"""
 {includes}
 .include mc_cosim.sp
 .param vref = {VREF}
+.param clk_delay = 2u
 vvin vinsrc 0 {{vin}}
 vvddl vddlsrc 0 pwl(0 0 10u {{vdd}})
 vvref vrefsrc 0 {VREF}
 vsoc vsoc 0 pwl(0 0 10u {{vdd}})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
-vclk clksrc 0 pulse(0 {{vdd}} 2u 3n 3n {{0.5/32768}} {{1/32768}})
+vclk clksrc 0 pulse(0 {{vdd}} {{clk_delay}} 3n 3n {{0.5/32768}} {{1/32768}})
 vpd pdsrc 0 0
 vdvs dvssrc 0 0
 xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtrim3 gtrim2 gtrim1 gtrim0 soc_pins
 + b5={{ton_b5}} b4={{ton_b4}} b3={{ton_b3}} b2={{ton_b2}} b1={{ton_b1}} b0={{ton_b0}}
 + g3={code // 8 % 2} g2={code // 4 % 2} g1={code // 2 % 2} g0={code % 2}
-{load}
+
+* step trigger, bench side: the first low-side turn-off after READY clocks a flop, on a supply
+* that is up from the start so that nothing here switches during the VDDL ramp
+vtrg vtrg 0 {{vdd}}
+blsoff lsoff 0 v = v(vtrg)*0.5*(1 + tanh((0.4 - v(xdut.lson))/0.02))
+xlsbuf lsedge lsoff vtrg 0 sg13g2_buf_1
+xstepff stepq stepqn lsedge ready resetb vtrg 0 sg13g2_dfrbp_1
+vresetb resetb 0 pwl(0 0 1u 0 1.01u {{vdd}})
+xstepb stepgo stepq vtrg 0 sg13g2_buf_1
+
+* load: 10 uA, then 5 mA for 10 us from the trigger, 100 ns edges from a charged ramp
+bstepcharge 0 stepramp i = 1e-13*(v(stepgo) > 0.5*v(vtrg) ? 1 : 0)
+cstepramp stepramp 0 1p
+vload vout load 0
+bload load 0 i = 10u + (5m - 10u)*(min(1, max(0, v(stepramp)/0.01)) - min(1, max(0, (v(stepramp) - 1)/0.01)))
+
 xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 + gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
-.ic v(vout)={VREF + 0.003} v(xboard.nc)=0
+
+.include {os.path.join(ROOT, "bench", "governor.sp")}
+vgevt gevt 0 0
+
+.ic v(vout)={VREF - 0.003} v(xboard.nc)=0
 .control
-{save}
-tran 5n {stop:.12g}
-{tail}
+save v(vout) v(stepgo) v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(vsoc)
+tran 10n {STOP:.12g} 0 70n
+rusage time
+meas tran vhalf find v(vsoc) at=20u
+let half = vhalf/2
+meas tran tstep when v(stepgo)=$&half rise=1
+if tstep > 0
+  let tend = tstep + 10e-6
+  meas tran open_ready find v(ready) at=$&tstep
+  meas tran open_mode1 find v(mode1) at=$&tstep
+  meas tran open_mode0 find v(mode0) at=$&tstep
+  meas tran open_arm find v(xdut.xapg.arm) at=$&tstep
+  meas tran vstep find v(vout) at=$&tstep
+  meas tran vmin min v(vout) from=$&tstep to=$&tend
+  let droop_mv = (vstep - vmin)*1e3
+  let step_us = tstep*1e6
+  let state_ok = (open_ready > half) & (open_mode1 < half) & (open_mode0 > half) & (open_arm < half)
+  print droop_mv step_us state_ok
+end
 .endc
 .end
 """
@@ -195,12 +212,13 @@ def main():
             raise BenchError(f"the detector did not trip at code {code} at the corner")
         print(f"guard_mv = {corner[code]:.4g}")
 
-        first = run(env, "phase", converter_deck(env, code, None, 260e-6))
-        turn_off = figure(first, "tls")
-        step = turn_off + 20e-9
-        second = run(env, "step", converter_deck(env, code, step, step + 40e-6))
-        print(f"step_us = {step * 1e6:.4g}")
-        print(f"droop_mv = {figure(second, 'droop_mv'):.4g}")
+        output = run(env, "step", converter_deck(env, code))
+        if not re.search(r"^step_us\s*=", output, re.M):
+            raise BenchError("no low-side turn-off after READY in the run, so the load was never stepped")
+        if figure(output, "state_ok") < 0.5:
+            raise BenchError("the logic is not in pfm with the arm latch clear at the step")
+        print(f"step_us = {figure(output, 'step_us'):.4g}")
+        print(f"droop_mv = {figure(output, 'droop_mv'):.4g}")
     except BenchError as error:
         print(f"droop: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ load300: efficiency, regulation and ripple at a 300 uA load
 .include bench/mc_cosim.sp
 .include bench/code_table.sp
 .include bench/trim.sp
+.param clk_delay = 2u
 
 * VDDL ramps from zero with PD low, reference, board
 vvin vinsrc 0 {vin}
@@ -14,26 +15,36 @@ vsoc vsoc 0 pwl(0 0 10u {vdd})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
 
 * pins
-vclk clksrc 0 pulse(0 {vdd} 2u 3n 3n {0.5/32768} {1/32768})
+vclk clksrc 0 pulse(0 {vdd} {clk_delay} 3n 3n {0.5/32768} {1/32768})
 vpd pdsrc 0 0
 vdvs dvssrc 0 0
 xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtrim3 gtrim2 gtrim1 gtrim0 soc_pins
 + b5={ton_b5} b4={ton_b4} b3={ton_b3} b2={ton_b2} b1={ton_b1} b0={ton_b0}
 + g3={trim_b3} g2={trim_b2} g1={trim_b1} g0={trim_b0}
 
-* load sink
+* load sink, switched on by the SoC once READY is seen, with a 100 ns edge
+bloadon loadon 0 v = v(ready) > 0.5*v(vsoc) ? 1 : 0
+rloadon loadon loadctl 1k
+cloadon loadctl 0 100p
 vload vout load 0
-iload load 0 300u
+bload load 0 i = 300u*v(loadctl)
 
 xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 + gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
 
-* rail settled at the reference
-.ic v(vout)={vref} v(xboard.nc)=0
+* step governor, no bench event of its own
+.include bench/governor.sp
+vgevt gevt 0 0
+
+* rail started a few half pulses below the reference, so wake brackets the trip point
+.ic v(vout)={vref - 8m} v(xboard.nc)=0
 
 .control
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)
-tran 5n 492u
++ v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(xdut.cmpclk) v(xdut.cmp) v(xdut.hson)
+* seven CLK32K periods after the first edge, steps of at most 70 ns between governed events
+tran 10n 215.6u 0 70n
+rusage time
 let vcap = v(vout) - v(xboard.nc)
 let vin = v(vinsrc)
 let vddl = v(vddlsrc)
@@ -41,8 +52,13 @@ let ivin = i(vvin)
 let ivddl = i(vvddl)
 let iload = i(vload)
 let clk = v(clk32k)
+let biasok = v(xdut.biasok)
+let arm = v(xdut.xapg.arm)
+let cmpclk = v(xdut.cmpclk)
+let cmp = v(xdut.cmp)
+let hson = v(xdut.hson)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vout vcap vin ivin vddl ivddl iload clk vref
+wrdata waves.txt vout vcap vin ivin vddl ivddl iload clk vref ready mode1 mode0 biasok arm cmpclk cmp hson
 .endc
 .end

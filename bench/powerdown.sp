@@ -6,6 +6,7 @@ powerdown: PD rises inside a high-side pulse of a 5 mA burst, then DVS toggles
 .include bench/code_table.sp
 .include bench/trim.sp
 .param vref = 0.8
+.param clk_delay = 2u
 
 * supplies, reference, board
 vvin vinsrc 0 {vin}
@@ -15,48 +16,68 @@ vsoc vsoc 0 pwl(0 0 10u {vdd})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
 
 * pins; PD comes from the trigger below, DVS pulses after it
-vclk clksrc 0 pulse(0 {vdd} 2u 3n 3n {0.5/32768} {1/32768})
+vclk clksrc 0 pulse(0 {vdd} {clk_delay} 3n 3n {0.5/32768} {1/32768})
 vdvs dvssrc 0 pulse(0 {vdd} 100u 3n 3n 10u 20u)
 xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtrim3 gtrim2 gtrim1 gtrim0 soc_pins
 + b5={ton_b5} b4={ton_b4} b3={ton_b3} b2={ton_b2} b1={ton_b1} b0={ton_b0}
 + g3={trim_b3} g2={trim_b2} g1={trim_b1} g0={trim_b0}
 
-* PD trigger, SoC side: from 60 us on, the first high-side request sets a flop
-* through a 60 ns delay, so PD rises in the middle of that pulse
-varm armsrc 0 pwl(0 0 60u 0 60.01u {vdd})
-xarm armed armsrc vsoc 0 sg13g2_buf_1
-rsense1 lx lxhalf 1meg
-rsense2 lxhalf 0 1meg
-xtrig trig lxhalf armed vsoc 0 sg13g2_and2_1
-rdelay trig trigrc 20k
+* PD trigger, SoC side: once armed at 34 us, the next rising LX edge clocks a flop
+* through a 60 ns delay, so PD rises inside that high-side pulse. The trigger cells sit on a
+* supply that is up from the start, so none of them switches during the VDDL ramp.
+vtrg vtrg 0 {vdd}
+blxhigh lxhigh 0 v = v(vtrg)*0.5*(1 + tanh((v(lx) - 0.5*(v(vout) + v(vin)))/0.02))
+xlxbuf lxedge lxhigh vtrg 0 sg13g2_buf_1
+rdelay lxedge trigrc 20k
 cdelay trigrc 0 3p
-xtrigb trigd trigrc vsoc 0 sg13g2_buf_1
-xtie tiehi vsoc 0 sg13g2_tiehi
-xpdff pdsrc pdsrcn trigd tiehi resetb vsoc 0 sg13g2_dfrbp_1
+xtrigb trigd trigrc vtrg 0 sg13g2_buf_1
+varm armsrc 0 pwl(0 0 34u 0 34.01u {vdd})
+xarm armed armsrc vtrg 0 sg13g2_buf_1
+xpdff pdsrc pdsrcn trigd armed resetb vtrg 0 sg13g2_dfrbp_1
 vresetb resetb 0 pwl(0 0 1u 0 1.01u {vdd})
 
-* load: a 5 mA burst from 30 us, back to 10 uA once PD is high
-iburst vout 0 pwl(0 10u 30u 10u 30.1u 5m 70u 5m 70.1u 10u)
+* load: 10 uA, a 5 mA burst from 30 to 40 us with 100 ns edges, stopping at 0 V
+vburst burst 0 pwl(0 0 30u 0 30.1u 1 40u 1 40.1u 0)
+vload vout load 0
+bload load 0 i = (10u + 5m*v(burst))*min(1, max(0, v(load)/50m))
 
 xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 + gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
 
-.ic v(vout)={vref} v(xboard.nc)=0
+* step governor; PD itself follows a governed pulse, the DVS edges get windows
+.include bench/governor.sp
+vgevt gevt 0 pulse(0 1 {100u - 2n} 0.1n 0.1n 100n 10u)
+
+.ic v(vout)={vref - 3m} v(xboard.nc)=0
 
 .control
-save i(vvin) i(vvddl) v(pd) v(vsoc) v(xdut.hson) v(xdut.lson) v(lx)
-tran 10n 260u
+save i(vvin) i(vvddl) v(pd) v(vsoc) v(xdut.hson) v(vout)
+* to 150 us after the latest PD the trigger allows, steps of at most 70 ns between governed events
+tran 10n 200u 0 70n
+rusage time
 meas tran vdd_run find v(vsoc) at=1u
 let half = vdd_run/2
 meas tran tpd when v(pd)=$&half rise=1
 meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1
+let tafter = tpd + 300e-9
 let tfrom = tpd + 50e-6
 let tto = tpd + 150e-6
-meas tran ipd_vin avg i(vvin) from=$&tfrom to=$&tto
-meas tran ipd_vddl avg i(vvddl) from=$&tfrom to=$&tto
-meas tran hs_after max v(xdut.hson) from=$&tfrom to=$&tto
-let ipd_na = -(ipd_vin + ipd_vddl)*1e9
-let pd_in_pulse = hs_at_pd/vdd_run
-print ipd_na pd_in_pulse
+meas tran hs_after max v(xdut.hson) from=$&tafter to=$&tto
+meas tran vout_end find v(vout) at=$&tto
+if hs_at_pd < half
+  echo "Error: PD did not rise inside a high-side pulse"
+else
+  if hs_after > half
+    echo "Error: a high-side pulse followed PD"
+  else
+    meas tran ipd_vin avg i(vvin) from=$&tfrom to=$&tto
+    meas tran ipd_vddl avg i(vvddl) from=$&tfrom to=$&tto
+    let ipd_na = -(ipd_vin + ipd_vddl)*1e9
+    let ipd_vin_na = -ipd_vin*1e9
+    let ipd_vddl_na = -ipd_vddl*1e9
+    let pd_at_us = tpd*1e6
+    print ipd_na ipd_vin_na ipd_vddl_na pd_at_us vout_end
+  end
+end
 .endc
 .end

@@ -12,84 +12,216 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 1.0 / 32768.0
 
 
-def converter_waves(supply_power=300e-6, vout_mean=0.8, cap_slope=0.0, clock_delay=2e-6, ripple=10e-3):
-    time = np.linspace(0, 520e-6, 208001)
+def pfm_waves(trip=0.803, step=20.4e-3, fall=19.6e-3, ready_period=40, periods=60, supply_power=300e-6, vref=0.8, below=8e-3, early=0):
+    """An ideal pfm loop: a decision at each clock edge and after each pulse, fire below the trip point."""
+    clock_delay = 2e-6
+    cap = 470e-9
+    load = fall * cap / PERIOD
+    wake_at = clock_delay + (ready_period - early - 1.5) * PERIOD
+    ready_at = clock_delay + (ready_period - 0.4) * PERIOD
+    load_at = ready_at - early * PERIOD
+    level = trip - below
+    points = [(0.0, level)]
+    decisions, pulses = [], []
+    t = 0.0
+
+    def drain(to):
+        nonlocal level, t
+        if to > load_at:
+            level -= load / cap * (to - max(t, load_at))
+        t = to
+        points.append((t, level))
+
+    def burst(at, size):
+        nonlocal level
+        now = at
+        while True:
+            drain(now)
+            decisions.append(now)
+            if level >= trip:
+                return
+            pulses.append(now + 30e-9)
+            drain(now + 40e-9)
+            level += size
+            drain(now + 420e-9)
+            now += 420e-9
+
+    burst(wake_at, step / 4)
+    for k in range(ready_period - early, periods):
+        burst(clock_delay + k * PERIOD + 5e-9, step)
+    drain(clock_delay + periods * PERIOD)
+
+    time = np.arange(0, clock_delay + periods * PERIOD, 10e-9)
+    event_time = np.array([p[0] for p in points])
+    vout = np.interp(time, event_time, [p[1] for p in points])
     phase = ((time - clock_delay) % PERIOD) / PERIOD
     clock = np.where((time >= clock_delay) & (phase < 0.5), 1.2, 0.0)
-    vout = vout_mean + 0.5 * ripple * np.sin(2 * np.pi * time / PERIOD)
-    vcap = vout + cap_slope * (time - 300e-6)
+
+    def pulse_train(starts, width):
+        train = np.zeros_like(time)
+        for start in starts:
+            train[(time >= start) & (time < start + width)] = 1.2
+        return train
+
+    high_after = lambda at: np.where(time >= at, 1.2, 0.0)
     return {
         "time": time,
         "vout": vout,
-        "vcap": vcap,
+        "vcap": vout,
         "vin": np.full_like(time, 1.8),
         "ivin": np.full_like(time, -supply_power / 1.8),
         "vddl": np.full_like(time, 1.2),
         "ivddl": np.zeros_like(time),
-        "iload": np.full_like(time, 300e-6),
+        "iload": np.full_like(time, load),
         "clk": clock,
-        "vref": np.full_like(time, 0.8),
+        "vref": np.full_like(time, vref),
+        "ready": high_after(ready_at),
+        "mode1": np.zeros_like(time),
+        "mode0": high_after(ready_at),
+        "biasok": high_after(wake_at - 1e-6),
+        "arm": np.zeros_like(time),
+        "cmpclk": pulse_train(decisions, 50e-9),
+        "cmp": np.zeros_like(time),
+        "hson": pulse_train(pulses, 200e-9),
     }
 
 
+def long_run_mean(trip, step, fall, periods=2000):
+    level, total = trip - fall, 0.0
+    for _ in range(periods):
+        while level < trip:
+            level += step
+        total += level - fall / 2
+        level -= fall
+    return total / periods
+
+
 def test_efficiency_known_answer():
-    result = figures.load300(converter_waves(supply_power=300e-6))
-    assert result["eff_pct"] == pytest.approx(80.0, abs=0.2)
-    assert result["window_us"] == pytest.approx(12e6 * PERIOD, rel=1e-3)
+    waves = pfm_waves(supply_power=400e-6)
+    ready, begin, end = figures.ready_window(waves, 4)
+    inside = (waves["time"] >= begin) & (waves["time"] < end)
+    delivered = np.mean(waves["vout"][inside] * waves["iload"][inside]) * (end - begin)
+    stored = 0.5 * 470e-9 * (np.interp(end, waves["time"], waves["vcap"]) ** 2 - np.interp(begin, waves["time"], waves["vcap"]) ** 2)
+    expected = 100 * (delivered + stored) / (400e-6 * (end - begin))
+    result = figures.load300(waves)
+    assert result["eff_pct"] == pytest.approx(expected, abs=0.2)
+    assert result["window_us"] == pytest.approx(4e6 * PERIOD, rel=1e-3)
 
 
 def test_efficiency_counts_vddl_power():
-    waves = converter_waves(supply_power=240e-6)
+    base = pfm_waves()
+    waves = pfm_waves(supply_power=240e-6)
     waves["ivddl"] = np.full_like(waves["time"], -60e-6 / 1.2)
-    assert figures.load300(waves)["eff_pct"] == pytest.approx(80.0, abs=0.2)
+    assert figures.load300(waves)["eff_pct"] == pytest.approx(figures.load300(base)["eff_pct"], abs=0.05)
 
 
 def test_stored_energy_sign_both_ways():
-    rising = figures.load300(converter_waves(cap_slope=+50.0))["eff_pct"]
-    falling = figures.load300(converter_waves(cap_slope=-50.0))["eff_pct"]
-    flat = figures.load300(converter_waves())["eff_pct"]
-    assert rising > flat > falling
-    # 50 V/s over the window stores about C V dV, some 6.9 uW of the 300 uW
-    assert rising - flat == pytest.approx(100 * 470e-9 * 0.8 * 50.0 / 300e-6, rel=0.05)
+    flat = pfm_waves()
+    rising, falling = pfm_waves(), pfm_waves()
+    rising["vcap"] = flat["vcap"] + 50.0 * (flat["time"] - 100e-6)
+    falling["vcap"] = flat["vcap"] - 50.0 * (flat["time"] - 100e-6)
+    values = [figures.load300(w)["eff_pct"] for w in (rising, flat, falling)]
+    assert values[0] > values[1] > values[2]
 
 
-def test_window_starts_on_rising_edge_after_100us():
-    waves = converter_waves(clock_delay=7e-6)
-    begin, end = figures.clock_window(waves["time"], waves["clk"], 100e-6, 12)
-    assert begin == pytest.approx(7e-6 + 4 * PERIOD, abs=5e-9)
-    assert end - begin == pytest.approx(12 * PERIOD, abs=5e-9)
+def test_window_opens_on_second_edge_after_ready():
+    waves = pfm_waves(ready_period=40)
+    ready, begin, end = figures.ready_window(waves, 4)
+    assert begin == pytest.approx(2e-6 + 41 * PERIOD, abs=30e-9)
+    assert end - begin == pytest.approx(4 * PERIOD, abs=30e-9)
 
 
-def test_regulation_error_is_absolute_either_side():
-    high = figures.load300(converter_waves(vout_mean=0.812))["vout_err_pct"]
-    low = figures.load300(converter_waves(vout_mean=0.780))["vout_err_pct"]
-    assert high == pytest.approx(1.5, abs=0.02)
-    assert low == pytest.approx(2.5, abs=0.02)
+@pytest.mark.parametrize("trip", [0.803, 0.797])
+def test_held_mean_does_not_depend_on_the_window_phase(trip):
+    expected = long_run_mean(trip, 20.4e-3, 19.6e-3)
+    results = [figures.load300(pfm_waves(trip=trip, early=early)) for early in (0, 12)]
+    windows = [r["window_mean_mv"] for r in results]
+    assert abs(windows[0] - windows[1]) > 3.0
+    for result in results:
+        assert result["vout_offset_mv"] == pytest.approx(1e3 * (expected - 0.8), abs=1.5)
+        assert result["pulse_step_mv"] == pytest.approx(20.4, abs=0.3)
+        assert result["period_fall_mv"] == pytest.approx(19.6, abs=0.3)
+
+
+def test_held_mean_sign_and_size():
+    above = figures.load300(pfm_waves(trip=0.812))
+    below = figures.load300(pfm_waves(trip=0.780))
+    assert above["vout_offset_mv"] > 0 > below["vout_offset_mv"]
+    assert above["vout_err_pct"] == pytest.approx(100 * (0.812 + 0.0004 - 0.8) / 0.8, abs=0.2)
+    assert below["vout_err_pct"] == pytest.approx(100 * (0.8 - 0.780 - 0.0004) / 0.8, abs=0.2)
+
+
+def test_large_pulse_against_small_fall():
+    waves = pfm_waves(step=40e-3, fall=10.7e-3)
+    expected = long_run_mean(0.803, 40e-3, 10.7e-3, 20000)
+    result = figures.load300(waves)
+    assert result["pulse_step_mv"] == pytest.approx(40.0, abs=0.5)
+    assert result["vout_offset_mv"] == pytest.approx(1e3 * (expected - 0.8), abs=2.0)
 
 
 def test_ripple_peak_to_peak():
-    assert figures.load300(converter_waves(ripple=10e-3))["ripple_mv"] == pytest.approx(10.0, abs=0.05)
-    assert figures.load300(converter_waves(ripple=20e-3))["ripple_mv"] == pytest.approx(20.0, abs=0.05)
+    small = figures.load300(pfm_waves(step=20.4e-3, fall=19.6e-3))["ripple_mv"]
+    large = figures.load300(pfm_waves(step=40.8e-3, fall=19.6e-3))["ripple_mv"]
+    assert 20.4 <= small <= 25.0
+    assert large > 1.6 * small
+
+
+def test_window_state_is_checked():
+    waves = pfm_waves()
+    waves["arm"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(figures.FigureError):
+        figures.load300(waves)
+
+
+def test_no_ready_fails():
+    waves = pfm_waves()
+    waves["ready"] = np.zeros_like(waves["time"])
+    with pytest.raises(figures.FigureError):
+        figures.load300(waves)
+
+
+def test_unbracketed_trip_point_fails():
+    waves = pfm_waves()
+    waves["hson"] = np.zeros_like(waves["time"])
+    with pytest.raises(figures.FigureError):
+        figures.load300(waves)
 
 
 def test_settle_takes_last_excursion():
     waves = figures.read_waves(os.path.join(CASES, "dvfs_two_excursions.txt"))
-    # step at 10.05 us; last point beyond 10 mV is the 30 us dip (the 60 us point is 6 mV high)
-    assert figures.dvfs(waves)["settle_us"] == pytest.approx(19.95, abs=0.01)
+    # DVS rises at 10 us; the last point beyond 10 mV is the 30 us dip (the 60 us point is 6 mV high)
+    result = figures.dvfs(waves)
+    assert result["settle_us"] == pytest.approx(20.0, abs=0.01)
+    assert result["idvs_ua"] == pytest.approx(21.0, abs=0.01)
+    assert result["hold_us"] == pytest.approx(100.05, abs=0.01)
+
+
+def test_dvfs_checks_the_state_at_the_step():
+    waves = figures.read_waves(os.path.join(CASES, "dvfs_two_excursions.txt"))
+    waves["ready"] = np.zeros_like(waves["time"])
+    with pytest.raises(figures.FigureError):
+        figures.dvfs(waves)
+
+
+def test_dvfs_needs_dvs_to_fall():
+    waves = figures.read_waves(os.path.join(CASES, "dvfs_two_excursions.txt"))
+    waves["dvs"] = np.where(waves["time"] >= 10e-6, 1.2, 0.0)
+    with pytest.raises(figures.FigureError):
+        figures.dvfs(waves)
 
 
 def test_settle_order_of_excursions():
     time = np.array([0, 9.9e-6, 10e-6, 20e-6, 40e-6, 120e-6])
     early = np.array([0.6, 0.6, 0.6, 0.78, 0.8, 0.8])
     late = np.array([0.6, 0.6, 0.6, 0.8, 0.78, 0.8])
-    assert figures.settle_time(time, early, 10e-6, 0.8, 10e-3, 100e-6) == pytest.approx(10e-6)
-    assert figures.settle_time(time, late, 10e-6, 0.8, 10e-3, 100e-6) == pytest.approx(30e-6)
+    assert figures.settle_time(time, early, 10e-6, 0.8, 10e-3, 110e-6) == pytest.approx(10e-6)
+    assert figures.settle_time(time, late, 10e-6, 0.8, 10e-3, 110e-6) == pytest.approx(30e-6)
 
 
 def test_settle_fails_on_short_run():
     time = np.array([0, 10e-6, 50e-6])
     with pytest.raises(figures.FigureError):
-        figures.settle_time(time, np.full(3, 0.8), 10e-6, 0.8, 10e-3, 100e-6)
+        figures.settle_time(time, np.full(3, 0.8), 10e-6, 0.8, 10e-3, 110e-6)
 
 
 def test_missing_file_fails(tmp_path):
@@ -104,7 +236,7 @@ def test_garbled_file_fails(name):
 
 
 def test_missing_column_fails():
-    waves = converter_waves()
+    waves = pfm_waves()
     del waves["ivddl"]
     with pytest.raises(figures.FigureError):
         figures.load300(waves)

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""Converter figures from an ngspice wrdata file.
-
-Usage: figures.py load300|dvfs [FILE]
-
-FILE defaults to $SIGNOFF_DIR/waves.txt. The file must be written with
-wr_singlescale and wr_vecnames set, so its first line names the columns.
-"""
-
 import os
 import sys
 
 import numpy as np
 
-CLK_PERIOD = 1.0 / 32768.0
+USAGE = "usage: figures.py load300|dvfs [FILE], FILE written by wrdata with wr_singlescale and wr_vecnames (default $SIGNOFF_DIR/waves.txt)"
 COUT = 470e-9
 
 
@@ -53,13 +45,8 @@ def rising_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def clock_window(time, clock, start, periods):
-    threshold = 0.5 * (np.max(clock) + np.min(clock))
-    edges = rising_edges(time, clock, threshold)
-    edges = edges[edges >= start]
-    if len(edges) < periods + 1:
-        raise FigureError(f"only {len(edges)} clock edges after {start:g} s, {periods + 1} needed")
-    return edges[0], edges[periods]
+def level_at(time, signal, at):
+    return np.interp(at, time, signal)
 
 
 def integrate(time, values, begin, end):
@@ -67,36 +54,121 @@ def integrate(time, values, begin, end):
     return np.trapezoid(np.interp(grid, time, values), grid)
 
 
-def load300(waves):
+def ready_window(waves, periods):
     time = column(waves, "time")
-    begin, end = clock_window(time, column(waves, "clk"), 100e-6, 12)
+    half = 0.5 * np.max(column(waves, "vddl"))
+    ready = rising_edges(time, column(waves, "ready"), half)
+    if len(ready) == 0:
+        raise FigureError("READY never rose")
+    edges = rising_edges(time, column(waves, "clk"), half)
+    edges = edges[edges > ready[0]]
+    if len(edges) < periods + 2:
+        raise FigureError(f"only {len(edges)} clock edges after READY, {periods + 2} needed")
+    return ready[0], edges[1], edges[1 + periods]
+
+
+def check_state(waves, at):
+    time = column(waves, "time")
+    half = 0.5 * level_at(time, column(waves, "vddl"), at)
+    state = {name: level_at(time, column(waves, name), at) > half for name in ("biasok", "ready", "mode1", "mode0", "arm")}
+    expected = {"biasok": True, "ready": True, "mode1": False, "mode0": True, "arm": False}
+    wrong = [name for name in expected if state[name] != expected[name]]
+    if wrong:
+        raise FigureError(f"at {at:g} s the logic is not in pfm with the arm latch clear: {', '.join(wrong)} wrong")
+
+
+def decisions(waves, begin, end):
+    time = column(waves, "time")
+    half = 0.5 * np.max(column(waves, "vddl"))
+    clocks = rising_edges(time, column(waves, "cmpclk"), half)
+    pulses = rising_edges(time, column(waves, "hson"), half)
+    bounds = np.append(clocks, time[-1])
+    fired = np.array([np.any((pulses > bounds[i]) & (pulses < bounds[i + 1])) for i in range(len(clocks))], dtype=bool)
+    keep = (clocks >= begin) & (clocks <= end)
+    return clocks[keep], level_at(time, column(waves, "vout"), clocks[keep]), fired[keep]
+
+
+def clock_edges_between(waves, begin, end):
+    time = column(waves, "time")
+    edges = rising_edges(time, column(waves, "clk"), 0.5 * np.max(column(waves, "vddl")))
+    return edges[(edges >= begin - 1e-12) & (edges <= end + 1e-12)]
+
+
+def held_level(waves, begin, end, window_begin):
+    clocks, levels, fired = decisions(waves, begin, end)
+    if not np.any(fired) or np.all(fired):
+        raise FigureError("the decisions do not bracket the trip point (need one that fired and one that did not)")
+    low, high = np.max(levels[fired]), np.min(levels[~fired])
+
+    time = column(waves, "time")
+    vout = column(waves, "vout")
+    edges = clock_edges_between(waves, window_begin, end)
+    falls = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        last = clocks[(clocks > first) & (clocks < second)]
+        if len(last):
+            gone = level_at(time, vout, last[-1]) - level_at(time, vout, second)
+            falls.append(gone * (second - first) / (second - last[-1]))
+    if not falls:
+        raise FigureError("no clock period inside the window to measure the load's fall")
+    fall = float(np.mean(falls))
+    period = edges[1] - edges[0]
+
+    # one pulse lies between a decision that fired and the next one of its burst
+    steps = [
+        levels[i + 1] - levels[i] + fall * (clocks[i + 1] - clocks[i]) / period
+        for i in range(len(clocks) - 1)
+        if clocks[i] >= window_begin and fired[i] and clocks[i + 1] - clocks[i] < 0.2 * period
+    ]
+    if not steps:
+        raise FigureError("no pulse inside the window to measure its step")
+    return 0.5 * (low + high), high - low, float(np.mean(steps)), fall
+
+
+def load300(waves, periods=4):
+    time = column(waves, "time")
+    ready, begin, end = ready_window(waves, periods)
+    check_state(waves, begin)
 
     vout = column(waves, "vout")
     vcap = column(waves, "vcap")
     supply_power = -column(waves, "vin") * column(waves, "ivin") - column(waves, "vddl") * column(waves, "ivddl")
     load_power = vout * column(waves, "iload")
-    if np.mean(column(waves, "iload")) <= 0:
+    inside = (time >= begin) & (time <= end)
+    if np.mean(column(waves, "iload")[inside]) <= 0:
         raise FigureError("the load current is not positive")
 
     energy_in = integrate(time, supply_power, begin, end)
-    stored = 0.5 * COUT * (np.interp(end, time, vcap) ** 2 - np.interp(begin, time, vcap) ** 2)
+    stored = 0.5 * COUT * (level_at(time, vcap, end) ** 2 - level_at(time, vcap, begin) ** 2)
     energy_out = integrate(time, load_power, begin, end) + stored
     if energy_in <= 0:
         raise FigureError("no energy was drawn from the supplies")
 
-    vref = np.interp(begin, time, column(waves, "vref"))
-    inside = (time >= begin) & (time <= end)
-    mean_vout = integrate(time, vout, begin, end) / (end - begin)
+    # mean VOUT over whole repeats of the skip pattern: the held trip point plus the ripple's mean
+    half = 0.5 * np.max(column(waves, "vddl"))
+    biasok = rising_edges(time, column(waves, "biasok"), half)
+    if len(biasok) == 0:
+        raise FigureError("BIAS_OK never rose")
+    trip, bracket, step, fall = held_level(waves, biasok[0], end, begin)
+    vref = level_at(time, column(waves, "vref"), begin)
+    held_mean = trip + 0.5 * (step - fall)
+    window_mean = integrate(time, vout, begin, end) / (end - begin)
     return {
         "eff_pct": 100.0 * energy_out / energy_in,
-        "vout_err_pct": 100.0 * abs(mean_vout - vref) / vref,
+        "vout_err_pct": 100.0 * abs(held_mean - vref) / vref,
+        "vout_offset_mv": 1e3 * (held_mean - vref),
+        "trip_mv": 1e3 * (trip - vref),
+        "trip_bracket_mv": 1e3 * bracket,
+        "pulse_step_mv": 1e3 * step,
+        "period_fall_mv": 1e3 * fall,
+        "window_mean_mv": 1e3 * (window_mean - vref),
         "ripple_mv": 1e3 * (np.max(vout[inside]) - np.min(vout[inside])),
+        "ready_us": 1e6 * ready,
         "window_us": 1e6 * (end - begin),
     }
 
 
-def settle_time(time, vout, step_time, target, band, window):
-    end = step_time + window
+def settle_time(time, vout, step_time, target, band, end):
     if time[-1] < end:
         raise FigureError(f"the run ends at {time[-1]:g} s, before the window closes at {end:g} s")
     inside = (time >= step_time) & (time <= end)
@@ -108,13 +180,25 @@ def settle_time(time, vout, step_time, target, band, window):
 
 def dvfs(waves):
     time = column(waves, "time")
-    reference = column(waves, "vrefsrc")
-    low, high = np.min(reference), np.max(reference)
-    if high - low < 0.1:
+    half = 0.5 * np.max(column(waves, "vddl"))
+    reference = column(waves, "vref")
+    if np.max(reference) - np.min(reference) < 0.1:
         raise FigureError("no reference step in the run")
-    step_time = rising_edges(time, reference, 0.5 * (low + high))[0]
-    settle = settle_time(time, column(waves, "vout"), step_time, high, 10e-3, 100e-6)
-    return {"settle_us": 1e6 * settle}
+    dvs = column(waves, "dvs")
+    rises = rising_edges(time, dvs, half)
+    falls = rising_edges(time, -dvs, -half)
+    if len(rises) == 0:
+        raise FigureError("DVS never rose")
+    step_time = rises[0]
+    falls = falls[falls > step_time]
+    if len(falls) == 0:
+        raise FigureError("DVS did not fall before the run ended")
+    check_state(waves, step_time - 50e-9)
+
+    settle = settle_time(time, column(waves, "vout"), step_time, np.max(reference), 10e-3, falls[0])
+    supply = -(column(waves, "ivin") + column(waves, "ivddl"))
+    mean_supply = integrate(time, supply, step_time, falls[0]) / (falls[0] - step_time)
+    return {"settle_us": 1e6 * settle, "idvs_ua": 1e6 * mean_supply, "hold_us": 1e6 * (falls[0] - step_time)}
 
 
 BENCHES = {"load300": load300, "dvfs": dvfs}
@@ -122,7 +206,7 @@ BENCHES = {"load300": load300, "dvfs": dvfs}
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in BENCHES:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
     try:
