@@ -50,327 +50,42 @@ let i_en_ua = -1e6*ien
 let i_off_na = -1e9*ioff
 let vs_max_mv = 1000*vs_max
 let vs_min_mv = 1000*vs_min
+
+* every lv device as drain, gate, source and bulk
+set terminals = ( )
+set terminals = ( $terminals x1.gn zero vddl vddl  x1.glson x1.gn vddl vddl  x1.glson x1.gn zero zero )
+set terminals = ( $terminals x1.sab en vddl vddl  x1.sab x1.glson vddl vddl  x1.sab x1.glson x1.sas zero  x1.sas en zero zero )
+set terminals = ( $terminals x1.rlin x1.sab vddl vddl  x1.rlin x1.sab zero zero  x1.clamp x1.rlin vddl vddl )
+set terminals = ( $terminals x1.bdin x1.sab vddl vddl  x1.bdin x1.sab zero zero  x1.rdb x1.bd vddl vddl  x1.rdb x1.bd zero zero )
+set terminals = ( $terminals x1.pb x1.pb vddl vddl  x1.pb en vddl vddl )
+set terminals = ( $terminals x1.d1 x1.pb vddl vddl  x1.g x1.pb vddl vddl  x1.d1 x1.g x1.vs zero  x1.g x1.g zero zero )
+set terminals = ( $terminals x1.enb en vddl vddl  x1.enb en zero zero  x1.kk x1.ready vddl vddl  x1.g x1.enb x1.kk vddl )
+set terminals = ( $terminals x1.o2 x1.d1 zero zero  x1.o2 x1.pb vddl vddl  x1.o2 x1.clamp zero zero  x1.comp x1.o2 vddl vddl )
+set terminals = ( $terminals x1.comp x1.o2 zero zero )
+set terminals = ( $terminals x1.zb x1.comp vddl vddl  x1.zb x1.ready vddl vddl  x1.zb en vddl vddl  x1.zb x1.comp x1.zs1 zero )
+set terminals = ( $terminals x1.zs1 x1.ready x1.zs2 zero  x1.zs2 en zero zero  x1.ready x1.rdb vddl vddl  x1.ready x1.rdb zero zero )
+set terminals = ( $terminals zcd x1.zb vddl vddl  zcd x1.zb zero zero )
+
+* widest span between two terminals of one device
+let zero = 0*time
 let lv_max_v = 0
-let pair = vecmax(abs(0-v(en)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(vddl)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.bd)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.bdin)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.bsw)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.clamp)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.comp)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.d1)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.enb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.g)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.glson)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.gn)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.o2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.rdb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.ready)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.rlin)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.sas)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.vs)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.zb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.zs1)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(x1.zs2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(0-v(zcd)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(vddl)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.bsw)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.enb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.pb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.sas)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.zb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(en)-v(x1.zs2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.bd)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.bdin)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.clamp)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.comp)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.d1)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.enb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.g)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.glson)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.gn)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.kk)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.o2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.pb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.rdb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.ready)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.rlin)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(x1.zb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(vddl)-v(zcd)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.bd)-v(x1.rdb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.bd)-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.bdin)-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.clamp)-v(x1.rlin)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.clamp)-v(x1.vs)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.comp)-v(x1.o2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.comp)-v(x1.zb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.comp)-v(x1.zs1)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.d1)-v(x1.g)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.d1)-v(x1.o2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.d1)-v(x1.pb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.d1)-v(x1.vs)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.enb)-v(x1.kk)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.g)-v(x1.kk)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.g)-v(x1.pb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.g)-v(x1.ready)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.g)-v(x1.vs)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.glson)-v(x1.gn)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.glson)-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.glson)-v(x1.sas)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.kk)-v(x1.ready)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.o2)-v(x1.pb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.rdb)-v(x1.ready)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.ready)-v(x1.zb)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.ready)-v(x1.zs1)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.ready)-v(x1.zs2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.rlin)-v(x1.sab)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.sab)-v(x1.sas)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.zb)-v(x1.zs1)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.zb)-v(zcd)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
-let pair = vecmax(abs(v(x1.zs1)-v(x1.zs2)))
-if pair > lv_max_v
-  let lv_max_v = pair
-end
+let first = 1
+while first < $#terminals
+  let m = first
+  while m < first + 3
+    let n = m + 1
+    while n < first + 4
+      let span = vecmax(abs(v($terminals[$&m]) - v($terminals[$&n])))
+      if span > lv_max_v
+        let lv_max_v = span
+      end
+      let n = n + 1
+    end
+    let m = m + 1
+  end
+  let first = first + 4
+end
+
 print trip_ma trip_lead_ns zcd_blank_v
 print lv_max_v vs_max_mv vs_min_mv
 print i_en_ua i_off_na
