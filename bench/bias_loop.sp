@@ -1,4 +1,5 @@
 bias loop gain of the beta multiplier, opened at the gate of xm2
+.include cir/bias_core.sp
 .include cir/bias.sp
 .include cir/ctdet.sp
 

@@ -1,4 +1,5 @@
 bias start-up after a supply ramp and after power-down
+.include cir/bias_core.sp
 .include cir/bias.sp
 .include cir/ctdet.sp
 

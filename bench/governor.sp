@@ -16,13 +16,27 @@ rgovclk gclk 0 1k
 vgovclkf gclkf 0 pulse(0 1 {clk_delay + 0.5/32768 - 2n} 0.1n 0.1n 32n {1/32768})
 rgovclkf gclkf 0 1k
 
-* control: 2 for 0.5 ns ticks while the pulse path is busy or comparing, while the detector is
-* asserted, inside a clock or bench window and through the BIAS_OK snap; 1 for 5 ns ticks while the
-* Schmitt node of the reference starts to fall, so the snap is never entered with a long step
-bgov gctl 0 v = (max(max(v(xdut.xapg.busy), v(xdut.xapg.compare)), v(xdut.det)) > 0.4
+* edge detectors on the high- and low-side commands, high for about 45 ns after either edge
+bgovhs ghsin 0 v = v(xdut.hson)
+rgovhs ghsin ghsd 1k
+cgovhs ghsd 0 20p
+bgovls glsin 0 v = v(xdut.lson)
+rgovls glsin glsd 1k
+cgovls glsd 0 20p
+
+* control: 2 for 0.5 ns ticks, 1 for 5 ns ticks
+* fine while comparing, while the detector is asserted, inside a clock or bench window, for 45 ns
+* after a switch command, while the one-shot ramp is within 60 mV of its threshold, while the low
+* side carries less than about 10 mA, and through the BIAS_OK snap; coarse through the rest of a
+* pulse and while the reference's Schmitt node starts to fall, so no event is entered with a long step
+bgov gctl 0 v = (max(v(xdut.xapg.compare), v(xdut.det)) > 0.4
 + || max(max(v(gclk), v(gclkf)), v(gevt)) > 0.5
++ || abs(v(xdut.hson) - v(ghsd)) > 0.1 || abs(v(xdut.lson) - v(glsd)) > 0.1
++ || (v(xdut.hson) > 0.4 && v(xdut.xos.ramp) > v(xdut.xos.vth) - 0.06)
++ || (v(xdut.lson) > 0.4 && v(lx) > -0.003)
 + || (v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.01 && v(gbokd) < 0.5*v(vddl))) ? 2
-+ : ((v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.002 && v(gbokd) < 0.5*v(vddl)) ? 1 : 0)
++ : ((v(xdut.xapg.busy) > 0.4
++ || (v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.002 && v(gbokd) < 0.5*v(vddl))) ? 1 : 0)
 agov gctl gtick govosc
 .model govosc d_osc(cntl_array=[-1 0.5 0.6 1.4 1.6 5] freq_array=[1e3 1e3 1e8 1e8 1e9 1e9]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)

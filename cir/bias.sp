@@ -1,15 +1,3 @@
-* beta multiplier core
-* NBG is the gate of xm2, brought out so that bench/bias_loop.sp can open the loop there.
-.subckt bias_core VDDL VSS NB NBG PB PDB
-xm1 NB NB VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nmos unit, 4.3 nA here, about 5 nA at a mirror output
-xm2 PB NBG rs VSS sg13_lv_nmos w=2.4u l=8u ng=8 as=0.459p ad=0.459p ps=5.76u pd=5.76u $ eight units, vt*ln(8) across xr1
-xm3 PB PB VDDL VDDL sg13_lv_pmos w=2.4u l=2u ng=4 as=0.51p ad=0.51p ps=4.7u pd=4.7u $ sixteen pmos units of w=0.15u l=2u, 0.27 nA each
-xm4 NB PB VDDL VDDL sg13_lv_pmos w=2.4u l=2u ng=4 as=0.51p ad=0.51p ps=4.7u pd=4.7u
-xr1 rs rb VSS rhigh w=0.5u l=300u b=15 m=1 $ about 15.6 Mohm
-xrsw rb PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the leakage of xm2 in power-down
-xcnb NB VSS cap_cmim w=14u l=14u $ loop pole
-.ends bias_core
-
 .subckt bias VDDL VSS PD NB PB BIASOK
 
 * power-down inverter
@@ -24,15 +12,15 @@ xnbpd NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 xpbpd PB pdb VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * start-up
-* The kick is cut once the pmos mirror lifts y. xcy keeps y low through a 10 us supply ramp.
+* the kick is cut once the pmos mirror lifts y, and xcy keeps y low through a 10 us supply ramp
 xyup y PB VDDL VDDL sg13_lv_pmos w=2.4u l=2u ng=4 as=0.51p ad=0.51p ps=4.7u pd=4.7u
 xcy y VSS cap_cmim w=5.8u l=5.8u
 xyrst y PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xken kick PD VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick NB y kick VDDL sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 0.2 uA into xm1 while y is low
+xkick NB y kick VDDL sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 0.2 uA into xm1 while y is low
 
 * ready timer
-* t ramps on four pmos units once y is high, so biasok follows the core current by about 8 us.
+* t ramps on four pmos units once y is high, so biasok follows the core current by about 8 us
 xyip ybar y VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xyin ybar y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xtsrc t PB VDDL VDDL sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -47,6 +35,6 @@ xsp3 sa s VSS VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xsn1 s t sb VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsn2 sb t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsn3 sb s VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xop BIASOK s VDDL VDDL sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ l=0.3u for leakage
+xop BIASOK s VDDL VDDL sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; l=0.3u for leakage
 xon BIASOK s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends bias

@@ -12,8 +12,8 @@ xlda a b VIN VIN sg13_hv_pmos w=1u l=0.9u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xldb b a VIN VIN sg13_hv_pmos w=1u l=0.9u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * supply-loss reset
-* the stack pulls a up whenever vddl is low, so out falls and a vin that rises first finds the latch off.
-* it fights xpdset only while the switch is on, tens of nA at vin 2.5 V and pA at tt.
+* the stack pulls a up whenever vddl is low, so out falls and a vin that rises first finds the latch off
+* it fights xpdset only while the switch is on, tens of nA at vin 2.5 V and pA at tt
 xrstp1 a VDDL r1 VIN sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 xrstp2 r1 VDDL r2 VIN sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 xrstp3 r2 VDDL VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u

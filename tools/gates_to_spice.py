@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON gate netlist as a SPICE subcircuit of kit standard cells.
-
-The subcircuit's ports are VDD, VSS, then the module's ports in declaration
-order with buses expanded most significant bit first. Cell pins are placed in
-the order of the kit's own .subckt lines, so the netlist simulates with the
-kit's transistor views.
-"""
-
 import argparse
 import json
 import re
@@ -47,6 +39,7 @@ def convert(netlist, module_name, cell_ports):
 
     names = {}
     port_nets = []
+    # ports in declaration order after VDD and VSS, buses most significant bit first
     for port, info in module["ports"].items():
         bits = info["bits"]
         width = len(bits)
@@ -89,7 +82,7 @@ def convert(netlist, module_name, cell_ports):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Yosys JSON gate netlist to a SPICE subcircuit of kit cells")
     parser.add_argument("json_netlist")
     parser.add_argument("cell_spice")
     parser.add_argument("--top", required=True)

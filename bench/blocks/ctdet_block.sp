@@ -1,4 +1,5 @@
 ctdet block bench: bias and ctdet, guard band, delay and current
+.include cir/bias_core.sp
 .include cir/bias.sp
 .include cir/ctdet.sp
 

@@ -4,7 +4,15 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## Whole circuit
 
-**Whole-circuit transients stop with "timestep too small".** Transients of the complete converter stop at an event in the pulse path: the reset release when BIAS_OK rises, the header turning on when PD falls, or the one-shot's end. Cells that only sit there report the trouble (a delay gate's output, LX, even VDDL). The same deck runs on with a 10 ps step limit, which is far too slow for a 492 us run. Attempts recorded, none of which cleared it: trapezoidal and Gear integration at reltol 1e-3 and 1e-4, backward Euler (Gear, maxord 1), abstol from 1e-15 to 1e-9, vntol up to 1e-3, trtol 1 to 50, xtrtol 7, itl4 up to 200, rshunt 1e9 to 1e14, cshunt, gmin 1e-9, pivtol and pivrel, KLU, newtrunc, step limits from 0.5 ns to 100 ns, slower reference edges, a decoupled switched rail, ideal resistors in place of the kit resistors, and a copy of the MOS cards with gate current and GIDL switched off. Backward Euler came furthest (185 us of load300 before stopping). Some transients pass the reset release and carry on. In the sign-off run before the zero-current blank was shortened, the droop bench's phase run at tt found the first PFM low-side turn-off at 185.5 us and stopped at 246 us, and a dvfs run at 10 uA reached the reference step at 110 us. In the CI run after it (commit 0ae79a0), load300 at tt and VREF 0.8 V and the droop phase runs at ff_hot and on three mismatch samples got past the reset release and were stopped by the 30-minute limit of a sign-off run, schematic in every case. The kit's own issue list holds a report of a glitch in the PSP gate capacitance that causes time-step failures in transient ("Glitch in capacitance evaluation", IHP Open PDK issue tracker), which matches what is seen. The converter's rows stay open until this is solved.
+**Whole-circuit transients stopped with "timestep too small".** Transients of the complete converter stopped at an event in the pulse path: the reset release when BIAS_OK rises, the header turning on when PD falls, or a zero-current trip. PSP103 has no voltage limiting, and ngspice retries an OSDI device from the diverged Newton iterate, so one long step into a switching cascade ends the run. Simulator settings did not cure it: trapezoidal and Gear integration at reltol 1e-3 and 1e-4, backward Euler, abstol from 1e-15 to 1e-9, vntol up to 1e-3, trtol 1 to 50, xtrtol 7, itl4 up to 200, rshunt 1e9 to 1e14, cshunt, gmin 1e-9, pivtol and pivrel, KLU, newtrunc, plain step limits from 0.5 ns to 100 ns, slower reference edges, a decoupled switched rail, ideal resistors in place of the kit resistors, and a copy of the MOS cards with gate current and GIDL switched off. The benches now carry a step governor (bench/governor.sp), which keeps every step short only where a cascade can start. Approaches, in the order tried on the schematic at tt:
+
+| approach | result |
+|---|---|
+| ticks every 0.5 ns while busy or compare is high, windows at the rising CLK32K edges, 20 mV window on the reference's Schmitt node (load300 from power-up, Gear, tmax 70 ns) | passed every event to 215.6 us: BIAS_OK, a wake burst of two half pulses, three pfm pulses; 403 s of analysis, 34,257 steps |
+| the same with trapezoidal integration | passed, 351 s, 30,731 steps; Gear was kept, because the saving is 13% |
+| the same on the wake deck with the controller as gates | stopped at 17.26 us, on a CLK32K falling edge, which moves the master latches of the controller's flops. Falling edges now get windows too |
+| the same on the idle deck with tmax 200 ns | stopped at 19.66 us, one 200 ns step before the BIAS_OK snap: the Schmitt node was 9.8 mV below VDDL, under the 20 mV window. A second tier now ticks every 5 ns from 2 mV, and 0.5 ns from 10 mV |
+| powerdown deck | stopped at 6.65 us, during the VDDL ramp, in the bench's own PD trigger, whose cells sat on the ramping SoC supply. The trigger cells now sit on a supply that is up from the start |
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
 
