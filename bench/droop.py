@@ -149,12 +149,13 @@ xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtri
 + b5={{ton_b5}} b4={{ton_b4}} b3={{ton_b3}} b2={{ton_b2}} b1={{ton_b1}} b0={{ton_b0}}
 + g3={code // 8 % 2} g2={code // 4 % 2} g1={code // 2 % 2} g0={code % 2}
 
-* step trigger, bench side: the first low-side turn-off after READY clocks a flop, on a supply
+* step trigger, bench side: the first low-side turn-off in pfm after READY clocks a flop, on a supply
 * that is up from the start so that nothing here switches during the VDDL ramp
 vtrg vtrg 0 {{vdd}}
 blsoff lsoff 0 v = v(vtrg)*0.5*(1 + tanh((0.4 - v(xdut.lson))/0.02))
 xlsbuf lsedge lsoff vtrg 0 sg13g2_buf_1
-xstepff stepq stepqn lsedge ready resetb vtrg 0 sg13g2_dfrbp_1
+bpfm pfmready 0 v = v(vtrg)*0.5*(1 + tanh((min(v(ready), min(v(mode0), v(vddl) - v(mode1))) - 0.5*v(vddl))/0.02))
+xstepff stepq stepqn lsedge pfmready resetb vtrg 0 sg13g2_dfrbp_1
 vresetb resetb 0 pwl(0 0 1u 0 1.01u {{vdd}})
 xstepb stepgo stepq vtrg 0 sg13g2_buf_1
 

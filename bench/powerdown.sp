@@ -55,7 +55,7 @@ save i(vvin) i(vvddl) v(pd) v(vsoc) v(xdut.hson) v(vout)
 * to 150 us after the latest PD the trigger allows, steps of at most 70 ns between governed events
 tran 10n 200u 0 70n
 rusage time
-meas tran vdd_run find v(vsoc) at=1u
+meas tran vdd_run find v(vsoc) at=20u
 let half = vdd_run/2
 meas tran tpd when v(pd)=$&half rise=1
 meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1
