@@ -8,6 +8,7 @@ module mc_cosim (
     input  logic det,
     input  logic dvs,
     input  logic cmp,
+    input  logic wake,
     input  logic ton5,
     input  logic ton4,
     input  logic ton3,
@@ -20,7 +21,6 @@ module mc_cosim (
     output logic code2,
     output logic code1,
     output logic code0,
-    output logic ready,
     output logic mode1,
     output logic mode0
 );
@@ -38,9 +38,9 @@ module mc_cosim (
       .det  (det),
       .dvs  (dvs),
       .cmp  (cmp),
+      .wake (wake),
       .ton  ({ton5, ton4, ton3, ton2, ton1, ton0}),
       .code ({code5, code4, code3, code2, code1, code0}),
-      .ready(ready),
       .mode ({mode1, mode0})
   );
 

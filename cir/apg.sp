@@ -1,6 +1,6 @@
-.subckt apg VDDL VSS PD BIASOK CLK DET DVS CMP DONE OSEND ZCD
-+ CMPCLK HSON LSON OSRUN ZCDEN RSTB VDDSW
-+ CODERAW5 CODERAW4 CODERAW3 CODERAW2 CODERAW1 CODERAW0 READYRAW MODERAW1 MODERAW0
+.subckt apg VDDL VSS PD BIASOK CLK DET DVS CMP DONE OSEND ZCD PACEEND
++ CMPCLK HSON LSON OSRUN ZCDEN PACERUN WAKE RSTB VDDSW
++ CODERAW5 CODERAW4 CODERAW3 CODERAW2 CODERAW1 CODERAW0 MODERAW1 MODERAW0
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 READY MODE1 MODE0
 
 * power-down header, always-on side
@@ -28,6 +28,8 @@ xcl13 READY pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xcl14 MODE1 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl15 MODE0 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl16 RSTB pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcl17 PACERUN pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcl18 WAKE pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * resets
 * logic reset waits for BIAS_OK, so the gated cells wake from a known state;
@@ -38,45 +40,54 @@ xrst3 reset rstbi VDDSW VSS sg13g2_inv_1
 xrst4 rstbd rstbi VDDSW VSS sg13g2_dlygate4sd1_1
 xrst5 pulsereset BIASOK PD VDDSW VSS sg13g2_nor2_1
 
-* controller outputs
+* controller and status outputs
 xbo1 CODE5 CODERAW5 VDDSW VSS sg13g2_buf_1
 xbo2 CODE4 CODERAW4 VDDSW VSS sg13g2_buf_1
 xbo3 CODE3 CODERAW3 VDDSW VSS sg13g2_buf_1
 xbo4 CODE2 CODERAW2 VDDSW VSS sg13g2_buf_1
 xbo5 CODE1 CODERAW1 VDDSW VSS sg13g2_buf_1
 xbo6 CODE0 CODERAW0 VDDSW VSS sg13g2_buf_1
-xbo7 READY READYRAW VDDSW VSS sg13g2_buf_1
+xbo7 READY wakelatchn VDDSW VSS sg13g2_buf_1
 xbo8 MODE1 MODERAW1 VDDSW VSS sg13g2_buf_1
 xbo9 MODE0 MODERAW0 VDDSW VSS sg13g2_buf_1
 
 * wake latch, set through reset, cleared by the first decision that fires no pulse
 xw1 wakeclear CMP donedelayed VDDSW VSS sg13g2_nor2b_1
-xw2 wake waken wakeclear VDDSW VSS sg13g2_nor2_1
-xw3 waken wake reset VDDSW VSS sg13g2_nor2_1
+xw2 wakelatch wakelatchn wakeclear VDDSW VSS sg13g2_nor2_1
+xw3 wakelatchn wakelatch reset VDDSW VSS sg13g2_nor2_1
+xw4 WAKE wakelatch VDDSW VSS sg13g2_buf_1
 
 * arm latch
 * set-dominant and transparent: it follows its holds, and a decision that fires
 * no pulse while none holds it finds it clear
 xh1 detdvs DET DVS VDDSW VSS sg13g2_or2_1
 xh2 request PD detdvs VDDSW VSS sg13g2_nor2b_1
-xh3 hold wake request VDDSW VSS sg13g2_or2_1
+xh3 hold wakelatch request VDDSW VSS sg13g2_or2_1
 xh4 arm hold rstbd VDDSW VSS sg13g2_and2_1
+
+* arm as the comparison found it
+* the latch holds from the comparison's start to the end of its decision, so the
+* wake latch clearing on that decision, or a late detector edge, cannot cut the
+* pacing start short
+xa1 deciding compare donedelayed VDDSW VSS sg13g2_or2_1
+xa2 armed arm deciding rstbd VDDSW VSS sg13g2_dllrq_1
 
 * comparison requests
 * each request is a level held until the comparison starts, never an edge pulse,
 * so no runt clock can reach the comparator
+* the pacer's END is the exception, taken on its rising edge so that an END slow
+* to fall cannot start a second comparison
 xq1 requestclear compare reset VDDSW VSS sg13g2_or2_1
 xq2 pulseend pulseendn requestclear VDDSW VSS sg13g2_nor2_1
 xq3 pulseendn pulseend ZCD VDDSW VSS sg13g2_nor2_1
-xq4 timerset CMP OSEND VDDSW VSS sg13g2_nor2b_1
-xq5 timerend timerendn requestclear VDDSW VSS sg13g2_nor2_1
-xq6 timerendn timerend timerset VDDSW VSS sg13g2_nor2_1
-xq7 armidle arm idle VDDSW VSS sg13g2_and2_1
-xq8 start pulseend timerend clockreq armidle VDDSW VSS sg13g2_or4_1
+xq4 paceendreq paceendreqn PACEEND high clockrb VDDSW VSS sg13g2_dfrbp_1
+xq5 high VDDSW VSS sg13g2_tiehi
+xq6 armidle arm idle VDDSW VSS sg13g2_and2_1
+xq7 start pulseend paceendreq clockreq armidle VDDSW VSS sg13g2_or4_1
 
 * clock select
 * a CLK32K edge is taken only when the path is idle, so edges inside a burst are dropped
-xi1 idle compare run ls DONE VDDSW VSS sg13g2_nor4_1
+xi1 idle compare busy DONE pace VDDSW VSS sg13g2_nor4_1
 xi2 clockreq clockreqn CLK idle clockrb VDDSW VSS sg13g2_dfrbp_1
 xi3 clockrb requestclear VDDSW VSS sg13g2_inv_1
 
@@ -88,14 +99,26 @@ xk3 comparen compare start VDDSW VSS sg13g2_nor2_1
 xk4 cmpclki PD compare VDDSW VSS sg13g2_nor2b_1
 xk5 CMPCLK cmpclki VDDSW VSS sg13g2_buf_2
 
-* pulse or timer from the decision
-xr1 runset CMP arm VDDSW VSS sg13g2_or2_1
-xr2 runstart donedelayed runset VDDSW VSS sg13g2_and2_1
-xr3 runclear OSEND pulsereset VDDSW VSS sg13g2_or2_1
-xr4 run runn runclear VDDSW VSS sg13g2_nor2_1
-xr5 runn run runstart VDDSW VSS sg13g2_nor2_1
-xr6 HSON run CMP VDDSW VSS sg13g2_and2_2
-xr7 OSRUN run VDDSW VSS sg13g2_buf_2
+* high-side pulse from a decision that fires
+xr1 runstart donedelayed CMP VDDSW VSS sg13g2_and2_1
+xr2 runclear OSEND pulsereset VDDSW VSS sg13g2_or2_1
+xr3 run runn runclear VDDSW VSS sg13g2_nor2_1
+xr4 runn run runstart VDDSW VSS sg13g2_nor2_1
+xr5 HSON run VDDSW VSS sg13g2_buf_2
+xr6 OSRUN run VDDSW VSS sg13g2_buf_2
+
+* pacing timer from a decision that fires no pulse while armed
+* the pacer gates END with RUN, so RUN falling on END itself would leave a runt END
+* that the request flop can miss, and the pacer would then ring. RUN falls once the
+* request is held, and rises again only after END has fallen.
+xp1 pacegon donedelayed armed VDDSW VSS sg13g2_nand2_1
+xp2 pacestart CMP pacegon VDDSW VSS sg13g2_nor2_1
+xp3 paceclear paceendreq pulsereset VDDSW VSS sg13g2_or2_1
+xp4 pace pacen paceclear VDDSW VSS sg13g2_nor2_1
+xp5 pacen pace pacestart VDDSW VSS sg13g2_nor2_1
+xp6 paceready pacing PACEEND VDDSW VSS sg13g2_nand2b_1
+xp7 pacing pace paceendreqn paceready VDDSW VSS sg13g2_and3_1
+xp8 PACERUN pacing VDDSW VSS sg13g2_buf_1
 
 * low side from the one-shot's end until zero current
 xl1 lsstart OSEND CMP VDDSW VSS sg13g2_and2_1

@@ -10,12 +10,13 @@ xcmp VDDL VSS cmpclk VOUT VREF cmp done sa_comp
 xos VDDL VSS osrun code0 code1 code2 code3 code4 code5 osend oneshot
 
 * pulse path and mode controller, behind the power-down header
-xapg VDDL VSS PD biasok CLK32K det DVS cmp done osend zcd
-+ cmpclk hson lson osrun zcden rstb vddsw
-+ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 readyraw moderaw1 moderaw0
+xapg VDDL VSS PD biasok CLK32K det DVS cmp done osend zcd paceend
++ cmpclk hson lson osrun zcden pacerun wake rstb vddsw
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0
 + code5 code4 code3 code2 code1 code0 READY MODE1 MODE0 apg
-xmc vddsw VSS CLK32K rstb det DVS cmp TON5 TON4 TON3 TON2 TON1 TON0
-+ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 readyraw moderaw1 moderaw0 mc
+xmc vddsw VSS CLK32K rstb det DVS cmp wake TON5 TON4 TON3 TON2 TON1 TON0
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0 mc
+xpace VDDL VSS pacerun paceend pacer
 
 * power stage
 xlshs VDDL VIN VSS hson hsreq lvshift

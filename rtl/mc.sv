@@ -6,9 +6,9 @@ module mc (
     input  logic       det,
     input  logic       dvs,
     input  logic       cmp,
+    input  logic       wake,
     input  logic [5:0] ton,
     output logic [5:0] code,
-    output logic       ready,
     output logic [1:0] mode
 );
 
@@ -20,35 +20,34 @@ module mc (
   logic [1:0] det_sync;
   logic [1:0] dvs_sync;
   logic [1:0] cmp_sync;
+  logic [1:0] wake_sync;
   logic [1:0] state;
   logic       half;
 
   // two-stage synchronisers on CLK32K
-  // cmp resets to 1 (rail below target) so wake never ends before a decision
+  // wake and cmp reset to 1, as the pulse path's latch and a rail below target
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      det_sync <= 2'b00;
-      dvs_sync <= 2'b00;
-      cmp_sync <= 2'b11;
+      det_sync  <= 2'b00;
+      dvs_sync  <= 2'b00;
+      cmp_sync  <= 2'b11;
+      wake_sync <= 2'b11;
     end else begin
-      det_sync <= {det_sync[0], det};
-      dvs_sync <= {dvs_sync[0], dvs};
-      cmp_sync <= {cmp_sync[0], cmp};
+      det_sync  <= {det_sync[0], det};
+      dvs_sync  <= {dvs_sync[0], dvs};
+      cmp_sync  <= {cmp_sync[0], cmp};
+      wake_sync <= {wake_sync[0], wake};
     end
   end
 
-  // mode sequence
+  // mode sequence, for status only
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= WAKE;
-      ready <= 1'b0;
     end else begin
       case (state)
         WAKE: begin
-          if (!cmp_sync[1]) begin
-            state <= PFM;
-            ready <= 1'b1;
-          end
+          if (!wake_sync[1]) state <= PFM;
         end
         PFM: begin
           if (dvs_sync[1]) state <= TRACKING;
@@ -65,10 +64,9 @@ module mc (
     end
   end
 
-  // half on-time in wake and while DVS is high; the pin acts without a clock.
-  // from the second clock edge after DVS rises the detector restores full pulses,
-  // so a heavy load is still served while the rail tracks
-  assign half = (state == WAKE) || (dvs && !(dvs_sync[1] && det));
+  // the on-time follows the wake latch and the pins with no clock, so the
+  // code never waits for CLK32K; the wake latch takes priority over the detector
+  assign half = wake || (dvs && !det);
   assign code = half ? {1'b0, ton[5:1]} : ton;
   assign mode = state;
 
