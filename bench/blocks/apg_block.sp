@@ -1,0 +1,133 @@
+apg block bench: wake burst, ready, on-time code and pacing under dvs
+.include bench/mc_cosim.sp
+.include cir/pacer.sp
+
+* supplies; the stimulus cells have their own
+vddl vddl 0 {vdd}
+vcelldd celldd 0 {vdd}
+xone one celldd 0 sg13g2_tiehi
+xzero zero celldd 0 sg13g2_tielo
+
+* pins through standard cells
+* CLK32K is far too slow for this window, so a fast clock stands in for it from 1.3 us
+vpd pdin 0 pwl(0 {vdd} 50n {vdd} 52n 0 4.1u 0 4.102u {vdd})
+xpdbuf pd pdin celldd 0 sg13g2_buf_1
+vbiasok biasokin 0 pwl(0 0 150n 0 152n {vdd})
+xbiasokbuf biasok biasokin celldd 0 sg13g2_buf_1
+vclk clkin 0 pulse(0 {vdd} 1.3u 2n 2n 100n 250n)
+xclkbuf clk clkin celldd 0 sg13g2_buf_1
+vdvs dvsin 0 pwl(0 0 2u 0 2.002u {vdd})
+xdvsbuf dvs dvsin celldd 0 sg13g2_buf_1
+vdet detin 0 pwl(0 0 3.3u 0 3.302u {vdd})
+xdetbuf det detin celldd 0 sg13g2_buf_1
+
+* on-time code 43
+xton5 ton5 celldd 0 sg13g2_tiehi
+xton4 ton4 celldd 0 sg13g2_tielo
+xton3 ton3 celldd 0 sg13g2_tiehi
+xton2 ton2 celldd 0 sg13g2_tielo
+xton1 ton1 celldd 0 sg13g2_tiehi
+xton0 ton0 celldd 0 sg13g2_tiehi
+
+* rail below the target, as the comparator will find it
+vbelow belowin 0 pwl(0 {vdd} 450n {vdd} 452n 0 3.3u 0 3.302u {vdd} 3.75u {vdd} 3.752u 0)
+xbelowbuf below belowin celldd 0 sg13g2_buf_1
+
+* comparator: the decision is taken at the clock's rising edge, done follows about 4 ns later
+* and falls with the clock
+xcmpq cmp cmpclk below one celldd 0 sg13g2_dfrbpq_1
+rdone cmpclk donex 20k
+cdone donex 0 0.3p
+xdonedis donex zero cmpclk celldd 0 sg13g2_ebufn_2
+xdonebuf donedly donex celldd 0 sg13g2_buf_1
+xdone done cmpclk donedly celldd 0 sg13g2_and2_1
+
+* one-shot: end about 30 ns after run, cleared with run
+ros osrun osx 100k
+cos osx 0 0.4p
+xosdis osx zero osrun celldd 0 sg13g2_ebufn_2
+xosbuf osdly osx celldd 0 sg13g2_buf_1
+xosend osend osrun osdly celldd 0 sg13g2_and2_1
+
+* zero-current comparator: trips about 20 ns after the low side is enabled
+rzcd zcden zcdx 100k
+czcd zcdx 0 0.3p
+xzcddis zcdx zero zcden celldd 0 sg13g2_ebufn_2
+xzcdbuf zcddly zcdx celldd 0 sg13g2_buf_1
+xzcd zcd zcden zcddly celldd 0 sg13g2_and2_1
+
+xapg vddl 0 pd biasok clk det dvs cmp done osend zcd paceend
++ cmpclk hson lson osrun zcden pacerun wake rstb vddsw
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0
++ code5 code4 code3 code2 code1 code0 ready mode1 mode0 apg
+xmc vddsw 0 clk rstb det dvs cmp wake ton5 ton4 ton3 ton2 ton1 ton0
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0 mc
+xpace vddl 0 pacerun paceend pacer
+
+* one-shot code inputs and the level shifters
+ccode5 code5 0 5f
+ccode4 code4 0 5f
+ccode3 code3 0 5f
+ccode2 code2 0 5f
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+chson hson 0 5f
+clson lson 0 5f
+
+.csparam vddc={vdd}
+
+.control
+save v(pd) v(biasok) v(clk) v(dvs) v(det) v(below) v(cmpclk) v(cmp) v(done) v(hson) v(osrun) v(osend)
++ v(lson) v(zcd) v(pacerun) v(paceend) v(wake) v(ready) v(mode1) v(mode0)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xapg.busy) v(xapg.compare) v(vddsw)
+tran 0.1n 4.4u 0 0.2n
+let vh = vddc/2
+let ton = 43
+let code = 32*(v(code5) gt vh) + 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
+let mode = 2*(v(mode1) gt vh) + (v(mode0) gt vh)
+
+* wake burst and ready
+meas tran tpulse1 when v(hson)=vh rise=1
+meas tran tnopulse when v(cmp)=vh fall=1 td=450n
+meas tran tdecide when v(done)=vh rise=1 td=$&tnopulse
+meas tran tready when v(ready)=vh rise=1
+meas tran code_wake find code at=400n
+let tcheck = tready + 20n
+meas tran code_ready find code at=$&tcheck
+let ready_ns = 1e9*(tready - tdecide)
+meas tran mode_pfm find mode at=1.95u
+
+* dvs with the detector low, then raised
+meas tran code_dvs find code at=2.2u
+meas tran tdet when v(det)=vh rise=1
+meas tran tfull when v(code5)=vh rise=1 td=$&tdet
+let tcheck = tdet + 5n
+meas tran code_dvs_det find code at=$&tcheck
+let code_full_dvs_det = code_dvs_det eq ton
+let det_code_ns = 1e9*(tfull - tdet)
+meas tran mode_end find mode at=4.05u
+
+* pacing under dvs
+meas tran tc1 when v(cmpclk)=vh rise=1 td=2u
+meas tran tc2 when v(cmpclk)=vh rise=2 td=2u
+meas tran tc3 when v(cmpclk)=vh rise=3 td=2u
+meas tran tend when v(paceend)=vh rise=1 td=2u
+meas tran trunoff when v(pacerun)=vh fall=1 td=2u
+meas tran trunon when v(pacerun)=vh rise=2 td=2u
+meas tran osrun_pace_v max v(osrun) from=2u to=3.3u
+let pace_period_ns = 1e9*(tc2 - tc1)
+let pace_period2_ns = 1e9*(tc3 - tc2)
+let end_compare_ns = 1e9*(tc2 - tend)
+let run_low_ns = 1e9*(trunon - trunoff)
+
+* power-down while the pacer runs
+meas tran tpace when v(pacerun)=vh rise=1 td=3.75u
+meas tran pacerun_pd_v max v(pacerun) from=4.2u to=4.4u
+meas tran vddsw_pd_v find v(vddsw) at=4.4u
+
+print ready_ns code_wake code_ready mode_pfm
+print code_dvs code_dvs_det code_full_dvs_det det_code_ns mode_end
+print pace_period_ns pace_period2_ns end_compare_ns run_low_ns osrun_pace_v
+print pacerun_pd_v vddsw_pd_v
+.endc
+.end
