@@ -7,7 +7,7 @@ dvfs: reference step from 0.6 to 0.8 V with DVS raised, settling within 10 mV
 .include bench/trim.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param t_step = 130u
+.param t_step = 50u
 .param t_hold = 50u
 
 * supplies, stepped reference, board
@@ -44,7 +44,7 @@ vgevt gevt 0 pwl(0 0 {t_step - 2n} 0 {t_step - 1.9n} 1 {t_step + 100n} 1 {t_step
 save v(vout) v(vrefsrc) v(dvs) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl)
 + v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm)
 * to 1 us after DVS falls, steps of at most 70 ns between governed events
-tran 10n 181u 0 70n
+tran 10n 101u 0 70n
 rusage time
 let vref = v(vrefsrc)
 let vin = v(vinsrc)

@@ -68,6 +68,7 @@ module mc (
   // code never waits for CLK32K; the wake latch takes priority over the detector
   assign half = wake || (dvs && !det);
   assign code = half ? {1'b0, ton[5:1]} : ton;
-  assign mode = state;
+  // the status leaves wake with the latch itself, ahead of the synchronised state
+  assign mode = (state == WAKE && !wake) ? PFM : state;
 
 endmodule

@@ -77,7 +77,7 @@ def pfm_waves(trip=0.803, step=20.4e-3, fall=19.6e-3, ready_period=40, periods=6
         "vref": np.full_like(time, vref),
         "ready": high_after(ready_at),
         "mode1": np.zeros_like(time),
-        "mode0": high_after(clock_delay + (ready_period + 2) * PERIOD + 5e-9),
+        "mode0": high_after(ready_at),
         "biasok": high_after(wake_at - 1e-6),
         "arm": np.zeros_like(time),
         "cmpclk": pulse_train(decisions, 50e-9),
@@ -124,10 +124,10 @@ def test_stored_energy_sign_both_ways():
     assert values[0] > values[1] > values[2]
 
 
-def test_window_opens_on_third_edge_after_ready():
+def test_window_opens_on_second_edge_after_ready():
     waves = pfm_waves(ready_period=40)
     ready, begin, end = figures.ready_window(waves, 4)
-    assert begin == pytest.approx(2e-6 + 42 * PERIOD, abs=30e-9)
+    assert begin == pytest.approx(2e-6 + 41 * PERIOD, abs=30e-9)
     assert end - begin == pytest.approx(4 * PERIOD, abs=30e-9)
 
 
@@ -175,7 +175,7 @@ def test_window_state_is_checked():
 
 def test_mode_still_wake_fails():
     waves = pfm_waves()
-    waves["mode0"] = np.where(waves["time"] > 2e-6 + 43 * PERIOD, 1.2, 0.0)
+    waves["mode0"] = np.where(waves["time"] > 2e-6 + 41.5 * PERIOD, 1.2, 0.0)
     with pytest.raises(figures.FigureError):
         figures.load300(waves)
 

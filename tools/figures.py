@@ -6,7 +6,7 @@ import numpy as np
 
 USAGE = "usage: figures.py load300|dvfs [FILE], FILE written by wrdata with wr_singlescale and wr_vecnames (default $SIGNOFF_DIR/waves.txt)"
 COUT = 470e-9
-MODE_SETTLE = 100e-9
+STATE_LEAD = 100e-9
 
 
 class FigureError(Exception):
@@ -63,10 +63,9 @@ def ready_window(waves, periods):
         raise FigureError("READY never rose")
     edges = rising_edges(time, column(waves, "clk"), half)
     edges = edges[edges > ready[0]]
-    # the controller reports pfm from the third edge after READY, through its synchroniser
-    if len(edges) < periods + 3:
-        raise FigureError(f"only {len(edges)} clock edges after READY, {periods + 3} needed")
-    return ready[0], edges[2], edges[2 + periods]
+    if len(edges) < periods + 2:
+        raise FigureError(f"only {len(edges)} clock edges after READY, {periods + 2} needed")
+    return ready[0], edges[1], edges[1 + periods]
 
 
 def check_state(waves, at):
@@ -130,7 +129,7 @@ def held_level(waves, begin, end, window_begin):
 def load300(waves, periods=4):
     time = column(waves, "time")
     ready, begin, end = ready_window(waves, periods)
-    check_state(waves, begin + MODE_SETTLE)
+    check_state(waves, begin - STATE_LEAD)
 
     vout = column(waves, "vout")
     vcap = column(waves, "vcap")
