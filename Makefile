@@ -29,7 +29,7 @@ mc: all
 
 # the converter at one corner, all its benches' figures
 typical: all
-	for bench in load300 dvfs idle powerdown droop bias_start bias_loop; do \
+	for bench in load300 dvfs idle powerdown wake droop bias_start bias_loop; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # design-review runs, printed and recorded in doc/design_review.rst
@@ -40,7 +40,7 @@ zcd-lv:
 	signoff sim $(CONFIG) zcd_block --corner ff_hot
 
 wake: all
-	signoff sim $(CONFIG) wake --corner tt
+	for corner in $(CORNERS); do signoff sim $(CONFIG) wake --corner $$corner || exit 1; done
 
 test: all
 	$(PYTHON) -m pytest -q tests

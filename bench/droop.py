@@ -162,6 +162,7 @@ xstepb stepgo stepq vtrg 0 sg13g2_buf_1
 * load: 10 uA, then 5 mA for 10 us from the trigger, 100 ns edges from a charged ramp
 bstepcharge 0 stepramp i = 1e-13*(v(stepgo) > 0.5*v(vtrg) ? 1 : 0)
 cstepramp stepramp 0 1p
+rstepramp stepramp 0 1e15
 vload vout load 0
 bload load 0 i = 10u + (5m - 10u)*(min(1, max(0, v(stepramp)/0.01)) - min(1, max(0, (v(stepramp) - 1)/0.01)))
 
@@ -189,7 +190,7 @@ if tstep > 0
   meas tran vmin min v(vout) from=$&tstep to=$&tend
   let droop_mv = (vstep - vmin)*1e3
   let step_us = tstep*1e6
-  let state_ok = (open_ready > half) & (open_mode1 < half) & (open_mode0 > half) & (open_arm < half)
+  let state_ok = (open_ready gt half) & (open_mode1 lt half) & (open_mode0 gt half) & (open_arm lt half)
   print droop_mv step_us state_ok
 end
 .endc

@@ -42,8 +42,8 @@ vgevt gevt 0 0
 .control
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)
 + v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(xdut.cmpclk) v(xdut.cmp) v(xdut.hson)
-* seven CLK32K periods after the first edge, steps of at most 70 ns between governed events
-tran 10n 215.6u 0 70n
+* five CLK32K periods after the first edge, steps of at most 70 ns between governed events
+tran 10n 154.8u 0 70n
 rusage time
 let vcap = v(vout) - v(xboard.nc)
 let vin = v(vinsrc)

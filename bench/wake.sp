@@ -28,7 +28,7 @@ xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 
 * step governor, with a window over the header closing at PD release
 .include bench/governor.sp
-vgevt gevt 0 pwl(0 0 14.998u 0 14.9981u 1 15.3u 1 15.3001u 0)
+vgevt gevt 0 pwl(0 0 14.998u 0 14.9981u 1 15.1u 1 15.1001u 0)
 
 .ic v(vout)={0.98*vref} v(xboard.nc)=0
 

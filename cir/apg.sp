@@ -7,7 +7,7 @@
 * the header opens only once no pulse is in flight, so a pulse that PD interrupts
 * still ends through the zero-current comparator
 xoff pdoff busy PD VDDL VSS sg13g2_nor2b_1
-xhdr VDDSW pdoff VDDL VDDL sg13_lv_pmos w=16u l=0.13u ng=4 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xhdr VDDSW pdoff VDDL VDDL sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 * switched rail decoupling for the cells' switching current
 xcsw VDDSW VSS cap_cmim w=30u l=30u
 

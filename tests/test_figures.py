@@ -98,14 +98,14 @@ def long_run_mean(trip, step, fall, periods=2000):
 
 def test_efficiency_known_answer():
     waves = pfm_waves(supply_power=400e-6)
-    ready, begin, end = figures.ready_window(waves, 4)
+    ready, begin, end = figures.ready_window(waves, 3)
     inside = (waves["time"] >= begin) & (waves["time"] < end)
     delivered = np.mean(waves["vout"][inside] * waves["iload"][inside]) * (end - begin)
     stored = 0.5 * 470e-9 * (np.interp(end, waves["time"], waves["vcap"]) ** 2 - np.interp(begin, waves["time"], waves["vcap"]) ** 2)
     expected = 100 * (delivered + stored) / (400e-6 * (end - begin))
     result = figures.load300(waves)
     assert result["eff_pct"] == pytest.approx(expected, abs=0.2)
-    assert result["window_us"] == pytest.approx(4e6 * PERIOD, rel=1e-3)
+    assert result["window_us"] == pytest.approx(3e6 * PERIOD, rel=1e-3)
 
 
 def test_efficiency_counts_vddl_power():
@@ -124,11 +124,11 @@ def test_stored_energy_sign_both_ways():
     assert values[0] > values[1] > values[2]
 
 
-def test_window_opens_on_second_edge_after_ready():
+def test_window_opens_on_first_edge_after_ready():
     waves = pfm_waves(ready_period=40)
-    ready, begin, end = figures.ready_window(waves, 4)
-    assert begin == pytest.approx(2e-6 + 41 * PERIOD, abs=30e-9)
-    assert end - begin == pytest.approx(4 * PERIOD, abs=30e-9)
+    ready, begin, end = figures.ready_window(waves, 3)
+    assert begin == pytest.approx(2e-6 + 40 * PERIOD, abs=30e-9)
+    assert end - begin == pytest.approx(3 * PERIOD, abs=30e-9)
 
 
 @pytest.mark.parametrize("trip", [0.803, 0.797])
@@ -175,7 +175,7 @@ def test_window_state_is_checked():
 
 def test_mode_still_wake_fails():
     waves = pfm_waves()
-    waves["mode0"] = np.where(waves["time"] > 2e-6 + 41.5 * PERIOD, 1.2, 0.0)
+    waves["mode0"] = np.where(waves["time"] > 2e-6 + 40.5 * PERIOD, 1.2, 0.0)
     with pytest.raises(figures.FigureError):
         figures.load300(waves)
 

@@ -63,9 +63,9 @@ def ready_window(waves, periods):
         raise FigureError("READY never rose")
     edges = rising_edges(time, column(waves, "clk"), half)
     edges = edges[edges > ready[0]]
-    if len(edges) < periods + 2:
-        raise FigureError(f"only {len(edges)} clock edges after READY, {periods + 2} needed")
-    return ready[0], edges[1], edges[1 + periods]
+    if len(edges) < periods + 1:
+        raise FigureError(f"only {len(edges)} clock edges after READY, {periods + 1} needed")
+    return ready[0], edges[0], edges[periods]
 
 
 def check_state(waves, at):
@@ -126,7 +126,7 @@ def held_level(waves, begin, end, window_begin):
     return 0.5 * (low + high), high - low, float(np.mean(steps)), fall
 
 
-def load300(waves, periods=4):
+def load300(waves, periods=3):
     time = column(waves, "time")
     ready, begin, end = ready_window(waves, periods)
     check_state(waves, begin - STATE_LEAD)

@@ -13,12 +13,15 @@ Failures met while building the first cut, each with its cause and the fix or th
 | the same on the wake deck with the controller as gates | stopped at 17.26 us, on a CLK32K falling edge, which moves the master latches of the controller's flops. Falling edges now get windows too |
 | the same on the idle deck with tmax 200 ns | stopped at 19.66 us, one 200 ns step before the BIAS_OK snap: the Schmitt node was 9.8 mV below VDDL, under the 20 mV window. A second tier now ticks every 5 ns from 2 mV, and 0.5 ns from 10 mV |
 | powerdown deck | stopped at 6.65 us, during the VDDL ramp, in the bench's own PD trigger, whose cells sat on the ramping SoC supply. The trigger cells now sit on a supply that is up from the start |
+| pulses ticked at 5 ns through the quiet parts of a pulse, 0.5 ns for 45 ns after each switch command, while the one-shot ramp is within 60 mV of its threshold and while LX is above -6 mV in the low-side phase (load300, tt) | passed; a full pulse took 4,926 steps instead of 6,213, and the run 403 s instead of 479 s, with the same figures to 0.01 points. The LX window now opens at -3 mV, where the ZCD still has about 60 ns to trip |
+| the same at ss_cold and ff_hot (load300, VREF 0.8 V) | passed every event to 215.6 us, 416 s and 369 s |
+| the pacer in the pulse path (load300, dvfs, droop at tt) | stopped at 21.0 us, 0.7 us after the wake burst, where the pacer started by the last decision of wake ended. Its END clocks a request flop with nothing else switching. The pacer's threshold stage and both of its edges now get fine ticks, and the end of its ramp coarse ones |
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
 
 **The pulse path fired on runt edge pulses.** The first apg took its start requests from edge detectors built from delay gates, about 0.3 ns wide, and the simulator stepped over them. Requests are now SR latches held until the comparison starts, so no request is narrower than a gate's own transition.
 
-**Wake paced comparisons for up to two CLK32K periods.** The wake hold came from the mode controller, which leaves wake only after its synchroniser has seen a decision that fired no pulse. The comparator ran every Ton for up to 60 us. Wake is now a latch in the pulse path, set by the reset and cleared by the first decision that fires no pulse. The controller keeps the half on-time and READY.
+**Wake and READY lasted two to three CLK32K periods.** The wake hold came from the mode controller, which leaves wake only after its synchroniser has seen a decision that fired no pulse. The comparator ran every Ton for up to 60 us. Wake is now a latch in the pulse path, set by the reset and cleared by the first decision that fires no pulse. READY and the half on-time follow that latch directly, and the controller's MODE leaves wake with it.
 
 **VOUT discharged into VIN at power-up.** With VIN ramped from zero and VOUT preset, the high-side PMOS's drain junction carried VOUT down to 0.37 V in 20 us. The benches keep VIN up and ramp only VDDL, as the SoC does.
 
@@ -49,6 +52,12 @@ Failures met while building the first cut, each with its cause and the fix or th
 - A PMOS current injected to cancel M1's current went the wrong way, and with a 2 kohm series resistor it tripped at 30 mA. Both were removed and M1's current through the switch is part of the designed offset.
 - With M1's drain near 0.23 V the second stage tripped above balance, adding 1.5 mV of offset. The second-stage device now matches M2's current density.
 
+- At ff_hot an off sg13_lv_nmos leaks about 1.1 nA/um at L = 0.13 um and 7.7 nA/um at L = 0.5 um, an off sg13_lv_pmos 2.5 nA/um at L = 0.13 um, an on sg13_lv_nmos about 4.4 nA/um2 through its gate, and an off sg13_hv_nmos 0.005 nA/um. The one-shot (70.6 nA) and the zcd (29.4 nA) idled far above their 10 nA share. Their idle-off switches, footers and holds are now sg13_hv_nmos on VDDL, a thick-oxide gating device where no speed is needed, and the one-shot's ramp reset is pulsed for about 10 ns after RUN falls instead of held on. Both now idle at 3.4 and 5.2 nA at ff_hot (leakage bench).
+- A 100 um thick-oxide ramp reset added 4.7 ns of junction delay (code 4 at +10%) and left 34 to 38 mV on the ramp at ss_cold. The reset is an sg13_lv device pulsed briefly, with a 1 um thick-oxide hold.
+- Thick-oxide bottom-plate switches of 1 um a unit made the retrigger 5% short at ss_cold, and 4 um a unit loaded the ramp with the junctions of unselected bits (code 4 at +19%). They are 2 um a unit with a smaller base capacitor.
+- The zcd's o2 hold, gated by the enable, released too early and o2 reached -0.107 V. It is gated from the clamp node, and kk now sits at VDDL while idle, so lv_max_v is 1.408 V at ff_hot (make zcd-lv).
+- The zcd trip moves about 2 mA for 0.1 um of xp2's length. At 8.6 um ff_hot tripped at 5.48 mA, at 8.4 um ss_cold never tripped inside the window, and 8.5 um gives 1.06 (tt), -1.55 (ss_cold) and 3.40 mA (ff_hot).
+
 ## Power stage
 
 - Junction areas given in square metres as plain numbers were 10^6 too large and showed 35 pA/um2 of leakage. They are given in p (um2), and the leakage turned out to be set by the junction perimeter.
@@ -57,3 +66,9 @@ Failures met while building the first cut, each with its cause and the fix or th
 - A weak sense PMOS gave 5.4 ns of dead time at ss_cold. A 1:8 skew with a 1/0.45 um PMOS gives 3.6 ns.
 - An rppd RC meant to flatten the dead time over corners added more at ss than at ff. It was removed and the tapers upsized.
 - The stage bench's .ic on the output capacitor was lost when the operating point fell back to gmin stepping, so the peak current read 75 mA. The capacitors start charged with ic= and uic.
+
+## Pulse path and controller
+
+- The port WAKE and an internal net wake of the pulse path were one node, because SPICE ignores case, so a buffer drove its own input. At ff_hot READY rose before any decision and wake pulses took the full code. The internal nets are wakelatch and wakelatchn.
+- The pacer gates END with RUN, so RUN falling on END itself left an END of about 0.1 ns that the request flop missed, and RUN and END then rang every 27 ns. A latch now holds RUN until the flop has taken END and lets it rise again only once END is low. RUN is then low for one comparison only, 5.5 to 7.5 ns (apg_block), and the period that follows is 1 to 1.6% short because the pacer's ramp is not fully reset.
+- The wake latch clears on the same decision that starts the pacer when the arm latch is held, which cut the pacer start short. A latch (armed) now holds the arm state from the start of a comparison to the end of its decision.
