@@ -160,9 +160,9 @@ vresetb resetb 0 pwl(0 0 1u 0 1.01u {{vdd}})
 xstepb stepgo stepq vtrg 0 sg13g2_buf_1
 
 * load: 10 uA, then 5 mA for 10 us from the trigger, 100 ns edges from a charged ramp
-bstepcharge 0 stepramp i = 1e-13*(v(stepgo) > 0.5*v(vtrg) ? 1 : 0)
-cstepramp stepramp 0 1p
-rstepramp stepramp 0 1e15
+bstepcharge 0 stepramp i = 1e-4*(v(stepgo) > 0.5*v(vtrg) ? 1 : 0)
+cstepramp stepramp 0 1n
+rstepramp stepramp 0 1e12
 vload vout load 0
 bload load 0 i = 10u + (5m - 10u)*(min(1, max(0, v(stepramp)/0.01)) - min(1, max(0, (v(stepramp) - 1)/0.01)))
 

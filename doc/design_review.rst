@@ -113,3 +113,113 @@ Second review
      - serious
      - The droop bench searches GTRIM once per part at 27 C and VDDL 1.2 V, then keeps that code at the corner's temperature and supply.
      - droop (rows guard_band, guard_band_mismatch). Not measured while the converter step cannot run.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and its benches were rerun. The repairs below carry figures from the schematic, from the runs named. A run marked "sign-off run" is ``signoff run signoff/huaca_rail.toml`` in CI; the others are ``signoff sim`` of the same bench at the corner named, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Whole-converter transients died with "Timestep too small" at switching events (the BIAS_OK snap with the reset release, zero-current trips). PSP103 has no voltage limiting and a diverged Newton iterate poisons every retry.
+     - serious
+     - A bench-side step governor (bench/governor.sp) ticks at 0.5 ns through every event of the converter, at 5 ns through the quiet parts of a pulse and the approach to the BIAS_OK snap and the pacer's end, and not at all between events. Each approach is recorded in the design notes.
+     - Every converter bench and the wake deck at every corner in the sign-off run. load300 at tt with VREF 0.6, 0.8 and 1.0 V, and at ss_cold and ff_hot with 0.8 V, wake at all three corners, idle, powerdown and droop at tt, all run through every event.
+   * - L2
+     - Converter decks called ``tran 5n ...`` with no maximum step.
+     - serious
+     - Every converter transient gives its tmax (70 ns), and the governor bounds the step only near events.
+     - CPU times in the README.
+   * - L3
+     - A pulse costs thousands of accepted steps, so a bench's cost is set by its pulse count.
+     - serious
+     - Benches start from power-up with VDDL ramped and PD low, with the governor over the BIAS_OK snap, and are sized by pulse count. A governed full pulse now takes about 4,900 steps (load300 at tt).
+     - CPU times in the README.
+   * - L4
+     - The droop bench's phase run started 3 mV above VREF and passed only for a trip point near the typical one.
+     - serious
+     - One run: the rail starts 3 mV below VREF, and a bench-side flop steps the load 10 uA to 5 mA (100 ns edges, for 10 us) at the first low-side turn-off in pfm after READY. A run with no such turn-off fails with that reason.
+     - droop (rows droop, droop_mismatch, guard_band, guard_band_mismatch).
+   * - L5
+     - The powerdown bench could pass with PD outside a pulse or with a pulse after PD, and its 10 uA sink drove VOUT to -0.5 V.
+     - serious
+     - ipd_na is printed only when PD rose inside a high-side pulse and no pulse followed, otherwise the run fails. PD is clocked by the first rising LX edge after the trigger is armed. The load stops at 0 V.
+     - powerdown at tt: 3.08 nA, PD at 34.22 us inside a pulse, no pulse after it.
+   * - L6
+     - With DVS holding the arm latch, the one-shot ran as the pacing timer and its 96.5 uA comparator bias stood through the tracking window.
+     - serious
+     - A pacing timer (cell pacer, an rppd and MIM ramp with a starved threshold stage) paces held comparisons, and the one-shot runs only for a real pulse. The dvfs bench prints idvs_ua, the mean supply current over the DVS window.
+     - pacer_block: 0.727, 0.764 and 0.718 us, 1.00, 0.77 and 1.40 uA while running, 0.13, 0.05 and 1.41 nA idle (tt, ss_cold, ff_hot). dvfs idvs_ua.
+   * - L7
+     - Control leakage at ff_hot, with the one-shot at 70.5 nA and the zcd at 29.6 nA.
+     - serious
+     - Idle-off switches, footers and holds of both blocks are thick-oxide devices, and the one-shot's ramp reset is pulsed after RUN falls. ``make leakage`` prints the static current of each block at each corner.
+     - make leakage at ff_hot: one-shot 3.39 nA, zcd 5.24 nA. At ff_hot the pulse path's cells (186.5 nA, measured in reset) and the detector (50.2 nA) dominate the control's 278 nA.
+   * - L8
+     - In the zcd, o2 undershot to -0.15 V when EN fell and kk floated to 1.53 V, 1.47 V across an sg13_lv pair at ff_hot.
+     - serious
+     - o2 is held at VSS from the clamp node, and xk and xks are swapped so that kk sits at VDDL while idle.
+     - make zcd-lv: lv_max_v 1.408 V at ff_hot, against VDDL plus 0.1 V (1.42 V).
+   * - L9
+     - CI took 46 minutes, most of it in runs that stopped.
+     - serious
+     - Follows from L1 to L3.
+     - CI wall time in the README.
+   * - L10
+     - Style: two subcircuits in cir/bias.sp, capitalised comments, mixed inline comment characters, summary docstrings, an unrolled check in zcd_block.
+     - minor
+     - The reference core is cir/bias_core.sp, comments are lower-case labels with ``;`` inline, scripts have no summary header, and zcd_block checks its device pairs in a loop.
+     - Read at this review.
+   * - L11
+     - The three big benches at their caps came to some 264 CPU minutes.
+     - serious
+     - DVS is held 50 us, the step plus about 35 us. load300 measures three CLK32K periods from the first edge after READY.
+     - CPU times in the README.
+   * - L12
+     - A settled start left the logic in whatever state the operating point found.
+     - serious
+     - Every converter bench starts from power-up, so the reset at BIAS_OK defines the logic. Each fails unless BIAS_OK and READY are high, MODE is pfm and the arm latch is clear as its window opens (load300, dvfs, idle, droop).
+     - tests of tools/figures.py on a waveform with the arm latch set and with MODE still in wake, both of which must fail.
+   * - L13
+     - No CI run released PD or ramped VDDL on the whole circuit.
+     - serious
+     - The wake deck (VDDL ramped with PD high, PD released with VOUT at 0.98 x VREF, controller as gates, stopped at READY) runs at every corner as the row wake_ready.
+     - wake: 15.74 us (tt), 8.96 us (ff_hot), BIAS_OK 14.79 and 8.29 us after PD.
+   * - L14
+     - At 300 uA the pattern of skipped clock edges repeats about every 24 periods, and a mean over a few periods swings by up to 1.5 points of the 2% limit.
+     - serious
+     - The regulation figure is the trip point that the loop holds, bracketed by the decisions that fired and did not fire since BIAS_OK, plus the mean ripple above it, (q - d)/2C, from the measured pulse step and fall per period. It does not depend on the window's phase.
+     - tests/test_figures.py: a synthetic skip pattern in two phases gives the same figure within 0.1 mV while the plain window means differ by 10 mV. load300 at tt, VREF 0.8 V: -1.38 mV held against +2.36 mV for the window mean.
+   * - L15
+     - At 300 uA VOUT swung between 0.782 and 0.801 V.
+     - observation
+     - None for this cut. The ripple stretch row stays missed, as m1 foresaw.
+     - load300 at tt, VREF 0.8 V: ripple 19.5 mV.
+   * - L16
+     - LX undershoots to -1.11 V at the high-side turn-off and sits at -0.67 V in the dead time.
+     - observation
+     - The zcd's clamp holds its sampled input.
+     - zcd_block: sampled node at least -97.9 mV (tt), -110.2 mV (ss_cold), -107.7 mV (ff_hot).
+   * - L17
+     - The wake burst retriggered from each low-side turn-off.
+     - observation
+     - None needed.
+     - load300 at tt, VREF 0.8 V: decisions at 19.84, 20.08 and 20.32 us, the last firing no pulse.
+   * - L18
+     - A 0.2 V step of half pulses took about 35 pulses, because the full code came back only from the second CLK32K edge after DVS rose.
+     - serious
+     - While DVS is high an asserted detector selects the full code at once, and half pulses finish the last 25 mV.
+     - apg_block: code full with DVS and DET high, 2.27 ns from DET (tt). dvfs (row dvfs_settle).
+   * - L19
+     - READY waited two to three CLK32K periods for the controller's synchroniser after wake.
+     - serious
+     - READY and the full code follow the pulse path's wake latch, and MODE leaves wake with it.
+     - apg_block: READY 0.47 ns after the decision's DONE (tt). wake: READY 0.95 us after BIAS_OK (tt).

@@ -2,7 +2,7 @@
 
 huaca-rail is a buck-converter macro on IHP SG13G2 for the always-on domain of a low-power microcontroller. It holds a 0.6 to 1.0 V rail, set by the VREF pin, from a 1.5 to 2.5 V input, with an external 4.7 uH inductor and 470 nF capacitor, and aims at under 100 nA of quiescent current. Control is hybrid. In idle a 32.768 kHz clock paces strong-arm comparisons. A continuous-time load-transient detector arms an asynchronous pulse path of sg13g2 standard cells, which clocks the comparator again from each low-side turn-off edge, so pulses follow each other as fast as the power stage allows and fast tracking costs no standing bias.
 
-Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT below VREF starts the RC one-shot, which holds the high side on for Ton. The low side then conducts until the zero-current comparator ends it, and that turn-off edge starts the next comparison. A decision that fires no pulse ends the burst, unless the arm latch is held (by the detector, DVS or wake), in which case the one-shot runs as a timer and its end clocks the next comparison. The control runs on VDDL (1.08 to 1.32 V) with sg13_lv devices and reaches the sg13_hv power stage through level shifters, so it works with VOUT at 0 V.
+Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT below VREF starts the RC one-shot, which holds the high side on for Ton. The low side then conducts until the zero-current comparator ends it, and that turn-off edge starts the next comparison. A decision that fires no pulse ends the burst, unless the arm latch is held (by the detector, DVS or wake), in which case a current-starved pacing timer of about 0.7 us runs and its end clocks the next comparison. The one-shot runs only for a real pulse. The control runs on VDDL (1.08 to 1.32 V) with sg13_lv devices and reaches the sg13_hv power stage through level shifters, so it works with VOUT at 0 V.
 
 ## Status
 
@@ -42,8 +42,8 @@ The first cut of every block is built as transistors and runs in its own block b
 | DVS | input | VDDL | up-tracking request, held while the rail must stay within 10 mV |
 | TON[5:0] | input | VDDL | on-time code, Ton = (TON + 1) x 10 ns nominal |
 | GTRIM[3:0] | input | VDDL | detector guard-band trim, the band grows with the code |
-| READY | output | VDDL | VOUT has reached VREF since PD was released |
-| MODE[1:0] | output | VDDL | 0 wake, 1 pfm, 2 load transient, 3 up-tracking; 0 with READY low in power-down |
+| READY | output | VDDL | VOUT has reached VREF since PD was released: the wake latch has cleared at the first decision that fired no pulse |
+| MODE[1:0] | output | VDDL | 0 wake, 1 pfm, 2 load transient, 3 up-tracking, 0 in power-down. It leaves wake with READY and follows DVS and the detector through a two-stage CLK32K synchroniser |
 
 ## On-time code table
 
@@ -57,7 +57,7 @@ TON = round(L x Ipk(VIN) / (VIN - VREF) / 10 ns) - 1, with Ipk(VIN) = 35 mA + 22
 | 1.8 V | 15 | 19 | 23 |
 | 2.5 V | 13 | 15 | 17 |
 
-Every bench computes its code from this table (bench/code_table.sp). In wake and while DVS is high the controller halves it (TON / 2). From the second CLK32K edge after DVS rises, an asserted detector restores the full code.
+Every bench computes its code from this table (bench/code_table.sp). The controller halves it (TON / 2) while the wake latch is set, and while DVS is high with the detector released. An asserted detector selects the full code at once while DVS is high, so full pulses carry a reference step to within the guard band and half pulses finish it.
 
 ## Results
 
@@ -106,7 +106,7 @@ On a fresh machine with the tools and the kit:
 
 A whole `bash .ci/run` on a clean clone took 46 minutes on 8 cores on 2026-12-21 and ended SIGNOFF OPEN with 20 pytest tests passed. Most of that time is whole-circuit runs that pass the reset release and then reach the 30-minute limit of a sign-off run, so no converter bench has a CPU time yet.
 
-Other targets: `make leakage` (switch and driver leakage at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V), `make wake` (wake-up from VOUT at 0 V with 300 uA).
+Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 
 ## Layout of the repository
 
@@ -114,7 +114,7 @@ Other targets: `make leakage` (switch and driver leakage at every corner), `make
 |---|---|
 | cir/ | one subcircuit a file, and the top level huaca_rail.sp |
 | rtl/ | the mode controller |
-| bench/ | ngspice decks, the board, the pin drivers, the code table, the droop command bench |
+| bench/ | ngspice decks, the board, the pin drivers, the code table, the step governor, the droop command bench |
 | bench/blocks/ | block benches run by make targets |
 | flow/ | the controller's synthesis script |
 | signoff/ | the configuration, the limits copy, pending |
