@@ -24,6 +24,11 @@ bgovls glsin 0 v = v(xdut.lson)
 rgovls glsin glsd 1k
 cgovls glsd 0 20p
 
+* and on the detector's output
+bgovdt gdtin 0 v = v(xdut.det)
+rgovdt gdtin gdtd 1k
+cgovdt gdtd 0 20p
+
 * and on the pacing timer's run and end, for about 5 ns, as only a few gates follow them
 bgovpr gprin 0 v = v(xdut.pacerun)
 rgovpr gprin gprd 1k
@@ -33,15 +38,16 @@ rgovpe gpein gped 1k
 cgovpe gped 0 2p
 
 * control: 2 for 0.5 ns ticks, 1 for 5 ns ticks
-* fine while comparing, while the detector's gain stage is past 0.7 VDDL or its output asserted,
-* inside a clock or bench window, for 45 ns
-* after a switch command and 5 ns after a pacer edge, while the one-shot ramp is within 60 mV of
-* its threshold, while the low side carries less than about 10 mA, once the pacer's second stage
-* moves, and through the BIAS_OK snap; coarse through the rest of a pulse, while the pacer's first
-* stage or the detector's gain stage starts to fall, while the reference's Schmitt node starts to
-* fall and while VDDL ramps through 0.4 to 0.8 V, where PD and the level shifters' supply-loss
-* reset cross their thresholds, so no event is entered with a long step
-bgov gctl 0 v = (max(v(xdut.xapg.compare), v(xdut.det)) > 0.4 || (v(vddl) > 1 && v(xdut.xdet.p) < 0.7*v(vddl))
+* fine while comparing, while the detector's gain stage crosses 0.7 to 0.2 VDDL, inside a clock or
+* bench window, for 45 ns after a switch command or a detector edge and 5 ns after a pacer edge,
+* while the one-shot ramp is within 60 mV of its threshold, while the low side carries less than
+* about 10 mA, once the pacer's second stage moves, and through the BIAS_OK snap; coarse through
+* the rest of a pulse, while the pacer's first stage or the detector's gain stage starts to fall,
+* while the reference's Schmitt node starts to fall and while VDDL ramps through 0.4 to 0.8 V,
+* where PD and the level shifters' supply-loss reset cross their thresholds, so no event is
+* entered with a long step
+bgov gctl 0 v = (v(xdut.xapg.compare) > 0.4 || abs(v(xdut.det) - v(gdtd)) > 0.1
++ || (v(vddl) > 1 && v(xdut.xdet.p) < 0.7*v(vddl) && v(xdut.xdet.p) > 0.2*v(vddl))
 + || max(max(v(gclk), v(gclkf)), v(gevt)) > 0.5
 + || abs(v(xdut.hson) - v(ghsd)) > 0.1 || abs(v(xdut.lson) - v(glsd)) > 0.1
 + || abs(v(xdut.pacerun) - v(gprd)) > 0.1 || abs(v(xdut.paceend) - v(gped)) > 0.1
@@ -50,7 +56,8 @@ bgov gctl 0 v = (max(v(xdut.xapg.compare), v(xdut.det)) > 0.4 || (v(vddl) > 1 &&
 + || (v(xdut.lson) > 0.4 && v(lx) > -0.003)
 + || (v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.01 && v(gbokd) < 0.5*v(vddl))) ? 2
 + : ((v(xdut.xapg.busy) > 0.4 || (v(xdut.pacerun) > 0.4 && v(xdut.xpace.below) < v(vddl) - 0.02)
-+ || (v(vddl) > 1 && v(xdut.xdet.p) < v(vddl) - 0.05) || (v(vddl) > 0.4 && v(vddl) < 0.8)
++ || (v(vddl) > 1 && v(xdut.xdet.p) < v(vddl) - 0.05 && v(xdut.xdet.p) > 0.2*v(vddl))
++ || (v(vddl) > 0.4 && v(vddl) < 0.8)
 + || (v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.002 && v(gbokd) < 0.5*v(vddl))) ? 1 : 0)
 agov gctl gtick govosc
 .model govosc d_osc(cntl_array=[-1 0.5 0.6 1.4 1.6 5] freq_array=[1e3 1e3 1e8 1e8 1e9 1e9]
