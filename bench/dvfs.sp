@@ -38,7 +38,10 @@ vgevt gevt 0 pwl(0 0 {t_step - 2n} 0 {t_step - 1.9n} 1 {t_step + 100n} 1 {t_step
 + {t_step + t_hold - 2n} 0 {t_step + t_hold - 1.9n} 1 {t_step + t_hold + 100n} 1 {t_step + t_hold + 100.1n} 0)
 
 * rail a few mV below the low reference, so wake ends after a half pulse or two
-.ic v(vout)=0.594 v(xboard.nc)=0
+* rail held at its start value through the first microsecond, so the start does not depend on
+* the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
+* and drops it); the hold then lets go
+bhold vout 0 i = (time < 1u) ? (v(vout) - 0.594) : 0
 
 .control
 save v(vout) v(vrefsrc) v(dvs) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl)

@@ -37,7 +37,10 @@ xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 vgevt gevt 0 0
 
 * rail started a few half pulses below the reference, so wake brackets the trip point
-.ic v(vout)={vref - 8m} v(xboard.nc)=0
+* rail held at its start value through the first microsecond, so the start does not depend on
+* the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
+* and drops it); the hold then lets go
+bhold vout 0 i = (time < 1u) ? (v(vout) - {vref - 8m}) : 0
 
 .control
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)

@@ -30,7 +30,10 @@ xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 .include bench/governor.sp
 vgevt gevt 0 pwl(0 0 14.998u 0 14.9981u 1 15.1u 1 15.1001u 0)
 
-.ic v(vout)={0.98*vref} v(xboard.nc)=0
+* rail held at its start value through the first microsecond, so the start does not depend on
+* the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
+* and drops it); the hold then lets go
+bhold vout 0 i = (time < 1u) ? (v(vout) - {0.98*vref}) : 0
 
 .control
 save v(vout) v(pd) v(ready) v(xdut.biasok) v(vddl)

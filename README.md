@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-The first cut of every block is built as transistors and runs in its own block bench at the three corners. The whole converter does not yet simulate: most whole-circuit transients stop with "timestep too small" at an event in the pulse path, usually the reset release when BIAS_OK rises, and the few that pass it run into the 30-minute limit of a sign-off run before their window ends (doc/design-notes.md lists the attempts). Until it does, no converter row is measured, including `regulation_tt`, and each stands in signoff/pending with that reason.
+Every block is built as transistors, and the whole converter now simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). Figures below come from the schematic. From the sign-off run of 2026-12-22, which was stopped before its end: load300 at tt gives 89.37% efficiency and 0.173% regulation error at VREF 0.8 V (722 s of analysis), and 86.39% and 0.196% at ff_hot (585 s); idle 66.4 nA (926 s) and powerdown 3.18 nA (1173 s) at tt; droop 51.75 mV (tt), 56.17 mV (ss_cold), 57.12 mV (ff_hot) and 39.3 to 59.0 mV over five samples, with guard bands of 24.1 to 28.8 mV. From `signoff sim` the same day: load300 at tt gives 86.95% and 0.087% at VREF 0.6 V and 90.92% and 0.124% at 1.0 V, and wake reaches READY 15.74 us (tt) and 8.96 us (ff_hot) after PD falls. At ss_cold that run's converter benches started from 0 V, because the operating point fell back to gmin stepping and dropped the rail's initial condition; the benches now hold the rail for the first microsecond instead, a change that no finished run has yet exercised. No dvfs run has finished, and the CPU targets are not met (signoff/pending).
 
 ## Block diagram
 
@@ -87,13 +87,22 @@ Figures below come from the schematic (transistors, no layout yet): the rows fro
 | ripple (stretch) | at most 15 mV | not measured | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
-Block figures, schematic, from the block benches (make targets):
+Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22:
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| switch and driver leakage from VIN, nA (make leakage) | 0.78 | 0.24 | 81.3 | 10 (tt), 250 (ff_hot) |
-| largest voltage on a zcd sg13_lv device, V (zcd_block) | 1.37 | 1.27 | 1.47 | no LX on lv devices |
-| zcd trip current, mA (zcd_block) | 2.80 | -0.07 | 5.48 | within 5 mA of zero |
+| switch and driver leakage from VIN, nA (leakage) | 0.78 | 0.013 | 81.3 | 10 (tt), 250 (ff_hot) |
+| control static current, all blocks, nA (leakage) | 38.2 | 21.1 | 278.4 | |
+| one-shot idle, nA (leakage) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
+| zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |
+| largest voltage on a zcd sg13_lv device pair, V (zcd_block) | 1.272 | 1.166 | 1.408 | VDDL + 0.1 V |
+| zcd trip current, mA (zcd_block) | 1.06 | -1.55 | 3.40 | within 5 mA of zero |
+| one-shot on-time error at codes 4, 19, 40, % (oneshot_block) | -1.1 to 0.2 | 10.5 to 12.1 | -10.5 to -9.8 | within 15 |
+| pacer period, us (pacer_block) | 0.727 | 0.764 | 0.718 | 0.5 to 1 |
+| pacer current while running, uA (pacer_block) | 1.00 | 0.77 | 1.40 | at most 2 |
+| READY after the decision that fires no pulse, ns (apg_block) | 0.47 | 0.77 | 0.32 | |
+
+The pulse path's cells (186.5 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot.
 
 ## Running it
 
@@ -104,7 +113,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone took 46 minutes on 8 cores on 2026-12-21 and ended SIGNOFF OPEN with 20 pytest tests passed. Most of that time is whole-circuit runs that pass the reset release and then reach the 30-minute limit of a sign-off run, so no converter bench has a CPU time yet.
+A whole `bash .ci/run` on a clean clone of the current main has not been timed: the run of 2026-12-22 was stopped after about 85 minutes, with the ss_cold load300 and the dvfs runs still going. CPU times of the converter runs that finished are in Status above, from the 'Total analysis time' line of each ngspice log.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 
