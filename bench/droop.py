@@ -173,7 +173,7 @@ xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 vgevt gevt 0 0
 
 * rail held 3 mV below the reference through the first microsecond
-bhold vout 0 i = (time < 1u) ? (v(vout) - {VREF - 0.003}) : 0
+bhold vout 0 i = (time < 1u) ? (v(vout) - {VREF - 0.003:.4g}) : 0
 .control
 save v(vout) v(stepgo) v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(vsoc) v(stepramp)
 * ends 11.5 us after the step, once the 10 us of 5 mA are over

@@ -40,7 +40,7 @@ vgevt gevt 0 0
 * rail held at its start value through the first microsecond, so the start does not depend on
 * the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
 * and drops it); the hold then lets go
-bhold vout 0 i = (time < 1u) ? (v(vout) - {vref - 8m}) : 0
+bhold vout 0 i = (time < 1u) ? (v(vout) + {0.008 - vref}) : 0
 
 .control
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)

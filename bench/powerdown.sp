@@ -51,7 +51,7 @@ vgevt gevt 0 pulse(0 1 {100u - 2n} 0.1n 0.1n 100n 10u)
 * rail held at its start value through the first microsecond, so the start does not depend on
 * the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
 * and drops it); the hold then lets go
-bhold vout 0 i = (time < 1u) ? (v(vout) - {vref - 3m}) : 0
+bhold vout 0 i = (time < 1u) ? (v(vout) + {0.003 - vref}) : 0
 
 .control
 save i(vvin) i(vvddl) v(pd) v(vsoc) v(xdut.hson) v(vout)

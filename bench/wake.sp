@@ -33,7 +33,7 @@ vgevt gevt 0 pwl(0 0 14.998u 0 14.9981u 1 15.1u 1 15.1001u 0)
 * rail held at its start value through the first microsecond, so the start does not depend on
 * the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
 * and drops it); the hold then lets go
-bhold vout 0 i = (time < 1u) ? (v(vout) - {0.98*vref}) : 0
+bhold vout 0 i = (time < 1u) ? (v(vout) + {-0.98*vref}) : 0
 
 .control
 save v(vout) v(pd) v(ready) v(xdut.biasok) v(vddl)

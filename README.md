@@ -113,7 +113,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of the current main has not been timed: the run of 2026-12-22 was stopped after about 85 minutes, with the ss_cold load300 and the dvfs runs still going. CPU times of the converter runs that finished are in Status above, from the 'Total analysis time' line of each ngspice log.
+A whole `bash .ci/run` on a clean clone of the current main has not been timed: the run of 2026-12-22 was stopped after about 90 minutes, with the ss_cold load300 and the dvfs runs still going. CPU times of the converter runs that finished are in Status above, from the 'Total analysis time' line of each ngspice log.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 

@@ -20,7 +20,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 | droop at tt, after the pacer windows | stopped at 129.37 us, 4.9 us after the 5 mA step, as the detector's gain stage pulled its output up with nothing ticking. The gain stage (node p) now gets coarse ticks once it falls 50 mV below VDDL and fine ones below 0.7 VDDL |
 | reltol 1e-3 in place of 1e-4 (load300 at tt) | stopped at 20.19 us inside the wake burst, at a level shifter node; reltol stays 1e-4 |
 | tmax 49 ns and 91 ns in place of 70 ns (load300 at tt, VREF 0.8 V) | both passed every event, 760 s and 708 s of analysis; efficiency 89.36 and 89.37%, regulation 0.172% in both |
-| rail start at ss_cold (load300, dvfs, droop) | the operating point fell back to gmin stepping and dropped the .ic on VOUT, so the rail started at 0 V and load300 woke through some hundred half pulses (over 80 CPU minutes). A bench-side source now holds VOUT for the first microsecond and lets go; not yet confirmed by a finished run |
+| rail start at ss_cold (load300, dvfs, droop) | the operating point fell back to gmin stepping and dropped the .ic on VOUT, so the rail started at 0 V and load300 woke through some hundred half pulses (over 80 CPU minutes). A bench-side source now holds VOUT for the first microsecond and lets go (a 2 us load300 run at ss_cold starts at 0.7917 V with VREF 0.8 V); no finished converter run has used it yet. Written as v(vout) - {vref - 8m}, the hold settled 8 mV above VREF, so the brace expression is written as a sum |
 | wake at ss_cold | stopped at 5.30 us, during the VDDL ramp with PD high, where PD and the level shifters' supply-loss reset cross their thresholds. VDDL between 0.4 and 0.8 V now gets coarse ticks |
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
