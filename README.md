@@ -61,23 +61,23 @@ Every bench computes its code from this table (bench/code_table.sp). The control
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet): the rows from `signoff run signoff/huaca_rail.toml` and `signoff sim` of the same benches on 2026-12-21, the block figures from the block benches named, run the same day through `signoff sim` at each corner. "Not measured" rows have no figure because their run stops; signoff/pending gives each one's reason.
+Figures below come from the schematic (transistors, no layout yet), from the stopped sign-off run and the `signoff sim` runs of 2026-12-22 named in Status, before the rail hold at start-up was added. "Not measured" rows have no figure from a finished run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| quiescent | at most 100 nA | not measured | tt | transistors (idle) |
-| powerdown | at most 30 nA | not measured | tt | transistors (powerdown) |
-| efficiency_300u | at least 80% | not measured | all | transistors (load300) |
-| droop | at most 100 mV | not measured | all | extracted core (droop) |
-| droop_mismatch | at most 100 mV | not measured | tt, 5 samples | extracted core (droop) |
-| guard_band | 20 to 50 mV | not measured | all | transistors (droop) |
-| guard_band_mismatch | 20 to 50 mV | not measured | tt, 5 samples | transistors (droop) |
+| quiescent | at most 100 nA | 66.4 | tt | transistors (idle) |
+| powerdown | at most 30 nA | 3.18 | tt | transistors (powerdown) |
+| efficiency_300u | at least 80% | 89.37 (tt), 86.39 (ff_hot), ss_cold not measured | all | transistors (load300) |
+| droop | at most 100 mV | 51.75 (tt), 56.17 (ss_cold, rail started at 0 V), 57.12 (ff_hot), schematic | all | extracted core (droop) |
+| droop_mismatch | at most 100 mV | 39.3 to 59.0, schematic | tt, 5 samples | extracted core (droop) |
+| guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
+| guard_band_mismatch | 20 to 50 mV | 24.5 to 25.8 | tt, 5 samples | transistors (droop) |
 | dvfs_settle | at most 25 us | not measured | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
 | efficiency_mismatch | at least 80% | not measured | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | not measured | tt | transistors (load300) |
-| regulation | at most 2% | not measured | all | transistors (load300) |
+| regulation_tt | at most 2% | 0.087 (0.6 V), 0.173 (0.8 V), 0.124 (1.0 V) | tt | transistors (load300) |
+| regulation | at most 2% | tt as above, 0.196 (ff_hot, 0.8 V), the rest not measured | all | transistors (load300) |
 | regulation_mismatch | at most 2% | not measured | tt, 5 samples | transistors (load300) |
 | bias_startup | at most 40 us | 19.8 (tt), 33.1 (ss_cold), 10.2 (ff_hot) | all | transistors (bias_start) |
 | bias_loop | at most 0.7 | 0.354 (tt), 0.338 (ss_cold), 0.364 (ff_hot) | all | transistors (bias_loop) |
