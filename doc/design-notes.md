@@ -78,3 +78,10 @@ Failures met while building the first cut, each with its cause and the fix or th
 - The port WAKE and an internal net wake of the pulse path were one node, because SPICE ignores case, so a buffer drove its own input. At ff_hot READY rose before any decision and wake pulses took the full code. The internal nets are wakelatch and wakelatchn.
 - The pacer gates END with RUN, so RUN falling on END itself left an END of about 0.1 ns that the request flop missed, and RUN and END then rang every 27 ns. A latch now holds RUN until the flop has taken END and lets it rise again only once END is low. RUN is then low for one comparison only, 5.5 to 7.5 ns (apg_block), and the period that follows is 1 to 1.6% short because the pacer's ramp is not fully reset.
 - The wake latch clears on the same decision that starts the pacer when the arm latch is held, which cut the pacer start short. A latch (armed) now holds the arm state from the start of a comparison to the end of its decision.
+
+## Clean-clone CI run of 756c098 (2026-12-22, schematic)
+
+- load300 at ss_cold, VREF 0.8 V: "timestep too small" at 5.93 us, while VDDL ramps through 0.64 V with PD low, where the governor gives only 5 ns ticks. VREF 1.0 V did not finish within its limit; VREF 0.6 V gave 87.42 % and 0.229 %. Cause of the stop not yet found; efficiency_300u and regulation stay pending. ff_hot gave 83.91 / 86.39 / 88.17 % and 0.717 / 0.198 / 0.111 % at VREF 0.6 / 0.8 / 1.0 V.
+- droop at tt sample 5: the phase flop saw no low-side turn-off with READY and PFM within 330 us, so the step never came and the bench failed, as it is written to. Why that sample's converter issued no turn-off in PFM after READY is not yet known; droop_mismatch and guard_band_mismatch stay pending.
+- load300 bench defect, found reading the ss_cold operating point: the load's enable compares READY with half of the SoC supply, which is 0 V at power-up, so the 300 uA load is on from the start until the supply ramps. The rail drifts down from its held start value before READY. Not yet mended; the window still opens only after READY and the state check.
+- dvfs: every run at every corner reached its 20-minute limit; dvfs_settle stays pending.
