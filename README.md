@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter now simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). Figures below come from the schematic. From the sign-off run of 2026-12-22, which was stopped before its end: load300 at tt gives 89.37% efficiency and 0.173% regulation error at VREF 0.8 V (722 s of analysis), and 86.39% and 0.196% at ff_hot (585 s); idle 66.4 nA (926 s) and powerdown 3.18 nA (1173 s) at tt; droop 51.75 mV (tt), 56.17 mV (ss_cold), 57.12 mV (ff_hot) and 39.3 to 59.0 mV over five samples, with guard bands of 24.1 to 28.8 mV. From `signoff sim` the same day: load300 at tt gives 86.95% and 0.087% at VREF 0.6 V and 90.92% and 0.124% at 1.0 V, and wake reaches READY 15.74 us (tt) and 8.96 us (ff_hot) after PD falls. At ss_cold that run's converter benches started from 0 V, because the operating point fell back to gmin stepping and dropped the rail's initial condition; the benches now hold the rail for the first microsecond instead, a change that no finished run has yet exercised. No dvfs run has finished, and the CPU targets are not met (signoff/pending).
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of 756c098 (2026-12-22, schematic, figures under Results) finished every converter bench at tt and ff_hot and the wake deck at all three corners, with the rail held at its start value for the first microsecond. It did not finish load300 at ss_cold (VREF 0.8 V stops at 5.93 us during the VDDL ramp, VREF 1.0 V reaches its limit), any dvfs run, or the droop run of tt sample 5, which found no low-side turn-off after READY; those rows are in signoff/pending.
 
 ## Block diagram
 
@@ -61,30 +61,31 @@ Every bench computes its code from this table (bench/code_table.sp). The control
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), from the stopped sign-off run and the `signoff sim` runs of 2026-12-22 named in Status, before the rail hold at start-up was added. "Not measured" rows have no figure from a finished run.
+Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 756c098 on 2026-12-22, which ran every row at its corners and samples. "Not measured" rows have no figure from a finished run of it.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | quiescent | at most 100 nA | 66.4 | tt | transistors (idle) |
 | powerdown | at most 30 nA | 3.18 | tt | transistors (powerdown) |
-| efficiency_300u | at least 80% | 89.37 (tt), 86.39 (ff_hot), ss_cold not measured | all | transistors (load300) |
-| droop | at most 100 mV | 51.75 (tt), 56.17 (ss_cold, rail started at 0 V), 57.12 (ff_hot), schematic | all | extracted core (droop) |
-| droop_mismatch | at most 100 mV | 39.3 to 59.0, schematic | tt, 5 samples | extracted core (droop) |
+| efficiency_300u | at least 80% | 89.37 (tt), 86.39 (ff_hot); ss_cold stopped at 5.93 us, pending | all | transistors (load300) |
+| droop | at most 100 mV | 51.76 (tt), 56.19 (ss_cold), 57.13 (ff_hot), schematic | all | extracted core (droop) |
+| droop_mismatch | at most 100 mV | 39.26 to 51.97 (samples 1 to 4), schematic; sample 5 found no turn-off, pending | tt, 5 samples | extracted core (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
-| guard_band_mismatch | 20 to 50 mV | 24.5 to 25.8 | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | not measured | all | transistors (dvfs) |
+| guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75 (samples 1 to 4); sample 5 voided, pending | tt, 5 samples | transistors (droop) |
+| dvfs_settle | at most 25 us | not measured, every run at its 20-minute limit | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
-| efficiency_mismatch | at least 80% | not measured | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | 0.087 (0.6 V), 0.173 (0.8 V), 0.124 (1.0 V) | tt | transistors (load300) |
-| regulation | at most 2% | tt as above, 0.196 (ff_hot, 0.8 V), the rest not measured | all | transistors (load300) |
-| regulation_mismatch | at most 2% | not measured | tt, 5 samples | transistors (load300) |
-| bias_startup | at most 40 us | 19.8 (tt), 33.1 (ss_cold), 10.2 (ff_hot) | all | transistors (bias_start) |
-| bias_loop | at most 0.7 | 0.354 (tt), 0.338 (ss_cold), 0.364 (ff_hot) | all | transistors (bias_loop) |
+| efficiency_mismatch | at least 80% | 89.14 to 89.49 | tt, 5 samples | transistors (load300) |
+| regulation_tt | at most 2% | 0.083 (0.6 V), 0.170 (0.8 V), 0.124 (1.0 V) | tt | transistors (load300) |
+| regulation | at most 2% | tt as above; ff_hot 0.717, 0.198, 0.111; ss_cold 0.229 (0.6 V), 0.8 V stopped at 5.93 us, 1.0 V at its limit, pending | all | transistors (load300) |
+| regulation_mismatch | at most 2% | 0.047 to 0.433 | tt, 5 samples | transistors (load300) |
+| wake_ready (project row) | at most 120 us | 29.3 (ss_cold) worst, 8.96 (ff_hot) least | all | transistors (wake) |
+| bias_startup | at most 40 us | 10.2 to 33.1 (ss_cold worst) | all | transistors (bias_start) |
+| bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst) | all | transistors (bias_loop) |
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | not measured | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 19.43, missed | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22:
@@ -113,7 +114,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 756c098 (8 cores, 2026-12-22) took 62.7 minutes and ended SIGNOFF FAIL on two rows then missing from signoff/pending: droop_mismatch and guard_band_mismatch, whose tt sample 5 found no low-side turn-off after READY. They are pending since; the run was not repeated on the commit that lists them. CPU times from its ngspice logs ('Total analysis time', schematic): load300 429 to 591 s (ss_cold VREF 0.8 V stopped at 112 s, VREF 1.0 V hit its 25-minute limit), idle 658 s, powerdown 906 s, wake 549 s (tt), 995 s (ss_cold), 430 s (ff_hot), droop converter run 648 to 1001 s, and every dvfs run hit its 20-minute limit.
+A whole `bash .ci/run` on a clean clone of 756c098 (8 cores, 2026-12-22) took 62.7 minutes and ended SIGNOFF FAIL on two rows then missing from signoff/pending: droop_mismatch and guard_band_mismatch, whose tt sample 5 found no low-side turn-off after READY. They are pending since; the run was not repeated on the commit that lists them. CPU times from its ngspice logs ('Total analysis time', schematic): load300 429 to 591 s (ss_cold VREF 0.8 V stopped at 112 s, VREF 1.0 V hit its 25-minute limit), idle 658 s, powerdown 906 s, wake 549 s (tt), 995 s (ss_cold), 430 s (ff_hot), droop converter runs that finished 648 to 1001 s, and every dvfs run hit its 20-minute limit.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 

@@ -83,5 +83,5 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 - load300 at ss_cold, VREF 0.8 V: "timestep too small" at 5.93 us, while VDDL ramps through 0.64 V with PD low, where the governor gives only 5 ns ticks. VREF 1.0 V did not finish within its limit; VREF 0.6 V gave 87.42 % and 0.229 %. Cause of the stop not yet found; efficiency_300u and regulation stay pending. ff_hot gave 83.91 / 86.39 / 88.17 % and 0.717 / 0.198 / 0.111 % at VREF 0.6 / 0.8 / 1.0 V.
 - droop at tt sample 5: the phase flop saw no low-side turn-off with READY and PFM within 330 us, so the step never came and the bench failed, as it is written to. Why that sample's converter issued no turn-off in PFM after READY is not yet known; droop_mismatch and guard_band_mismatch stay pending.
-- load300 bench defect, found reading the ss_cold operating point: the load's enable compares READY with half of the SoC supply, which is 0 V at power-up, so the 300 uA load is on from the start until the supply ramps. The rail drifts down from its held start value before READY. Not yet mended; the window still opens only after READY and the state check.
+- load300 bench defect, found reading the ss_cold operating point: the load's enable compares READY with half of the SoC supply, which is 0 V at power-up, so the 300 uA load is on from the start until the supply ramps. The rail can therefore drift down from its held start value before READY; the drift was not measured. Not yet mended; the window still opens only after READY and the state check.
 - dvfs: every run at every corner reached its 20-minute limit; dvfs_settle stays pending.
