@@ -114,7 +114,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 756c098 (8 cores, 2026-12-22) took 62.7 minutes and ended SIGNOFF FAIL on two rows then missing from signoff/pending: droop_mismatch and guard_band_mismatch, whose tt sample 5 found no low-side turn-off after READY. They are pending since; the run was not repeated on the commit that lists them. CPU times from its ngspice logs ('Total analysis time', schematic): load300 429 to 591 s (ss_cold VREF 0.8 V stopped at 112 s, VREF 1.0 V hit its 25-minute limit), idle 658 s, powerdown 906 s, wake 549 s (tt), 995 s (ss_cold), 430 s (ff_hot), droop converter runs that finished 648 to 1001 s, and every dvfs run hit its 20-minute limit.
+A whole `bash .ci/run` on a clean clone of 756c098 (8 cores, 2026-12-22) took 62.7 minutes and ended SIGNOFF FAIL on two rows then missing from signoff/pending: droop_mismatch and guard_band_mismatch, whose tt sample 5 found no low-side turn-off after READY. With them pending, the clean-clone run of 2b56df1 took 70.9 minutes and ended SIGNOFF OPEN (exit 0). CPU times from its ngspice logs ('Total analysis time', schematic): load300 429 to 591 s (ss_cold VREF 0.8 V stopped at 112 s, VREF 1.0 V hit its 25-minute limit), idle 658 s, powerdown 906 s, wake 549 s (tt), 995 s (ss_cold), 430 s (ff_hot), droop converter runs that finished 648 to 1001 s, and every dvfs run hit its 20-minute limit.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 
