@@ -8,7 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET_MV = 25.0
 BAND_MV = (20.0, 50.0)
 VREF = 0.8
-STOP = 330e-6
+# a wake can end some 12 mV above the first pfm trip, 740 us of decay at 10 uA (tt sample 5)
+STOP = 800e-6
 
 
 class BenchError(Exception):
@@ -176,10 +177,14 @@ vgevt gevt 0 0
 bhold vout 0 i = (time < 1u) ? (v(vout) - {VREF - 0.003:.4g}) : 0
 .control
 save v(vout) v(stepgo) v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(vsoc) v(stepramp)
++ v(xdut.lson) v(xdut.hson) v(xdut.cmp) v(xdut.det)
 * ends 11.5 us after the step, once the 10 us of 5 mA are over
 stop when v(stepramp) > 1.15
 tran 10n {STOP:.12g} 0 70n
 rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata step_waves.txt v(vout) v(stepgo) v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(xdut.lson) v(xdut.hson) v(xdut.cmp) v(xdut.det)
 meas tran vhalf find v(vsoc) at=20u
 let half = vhalf/2
 meas tran tstep when v(stepgo)=$&half rise=1

@@ -8,7 +8,7 @@ dvfs: reference step from 0.6 to 0.8 V with DVS raised, settling within 10 mV
 .param vref = 0.8
 .param clk_delay = 2u
 .param t_step = 50u
-.param t_hold = 50u
+.param t_hold = 40u
 
 * supplies, stepped reference, board
 vvin vinsrc 0 {vin}
@@ -47,7 +47,7 @@ bhold vout 0 i = (time < 1u) ? (v(vout) - 0.594) : 0
 save v(vout) v(vrefsrc) v(dvs) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl)
 + v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm)
 * to 1 us after DVS falls, steps of at most 70 ns between governed events
-tran 10n 101u 0 70n
+tran 10n 91u 0 70n
 rusage time
 let vref = v(vrefsrc)
 let vin = v(vinsrc)

@@ -34,21 +34,22 @@ xrdp1 rdb bd VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xrdn1 rdb bd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias from a resistor gated by en, about 12 uA in the diode and 6 uA a branch
-xbd pb pb VDDL VDDL sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xbd pb pb VDDL VDDL sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a quarter of the gate area, so pb settles within a half pulse
 xrb pb bsw VSS rppd w=1u l=96u b=0 m=1
 xbsw bsw EN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u ; thick oxide, leaks nothing while en is low
 xbof pb EN VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * common-gate comparator, m2 sets the gate at vss, m1 sees vs
 xp1 d1 pb VDDL VDDL sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp2 g pb VDDL VDDL sg13_lv_pmos w=4u l=8.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 6% less current than xp1 sets the early trip
+xp2 g pb VDDL VDDL sg13_lv_pmos w=4u l=8.55u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 6.4% less current than xp1 sets the early trip, centred between ss_cold and ff_hot
 xm1 d1 g vs VSS sg13_lv_nmos w=30u l=4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; 120 um2 a device for 0.5 mV pair sigma
 xm2 g g VSS VSS sg13_lv_nmos w=30u l=4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
-* gate kick from en rising until ready, lifts g from 0 in a few ns
+* gate kick from en rising until the clamp release, lifts g from 0 in a few ns
+* held until ready, it left g about 0.1 V high at ss_cold and m2 took some 60 ns to pull it back, so half pulses tripped late
 xenp enb EN VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xk kk ready VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk kk rlin VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xks g enb kk VDDL sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; next to g, so kk sits at vddl while idle instead of floating
 
 * second stage

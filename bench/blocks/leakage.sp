@@ -14,7 +14,13 @@ vsacomp vdd_sacomp 0 pwl(0 0 2u {vdd})
 voneshot vdd_oneshot 0 pwl(0 0 2u {vdd})
 vzcd vdd_zcd 0 pwl(0 0 2u {vdd})
 vapg vdd_apg 0 pwl(0 0 2u {vdd})
+vpacer vdd_pacer 0 pwl(0 0 2u {vdd})
 vcells vddl_cells 0 pwl(0 0 2u {vdd})
+
+* simulation control: breakpoints every 0.5 ns from 0.4 to 1.6 us, while the supplies cross
+* about 0.2 to 0.9 V, because at ss_cold a long step there stopped the run at 0.98 us
+vtick tick 0 pulse(0 1 0.4u 0.5n 0.5n 0.5n 2n 600)
+rtick tick 0 1k
 
 * static input levels
 vlo lo 0 0
@@ -73,12 +79,11 @@ xbrw3 coderaw3 code3_in vddl_cells 0 sg13g2_buf_1
 xbrw2 coderaw2 code2_in vddl_cells 0 sg13g2_buf_1
 xbrw1 coderaw1 code1_in vddl_cells 0 sg13g2_buf_1
 xbrw0 coderaw0 code0_in vddl_cells 0 sg13g2_buf_1
-xbready readyraw lo vddl_cells 0 sg13g2_buf_1
 xbmode1 moderaw1 lo vddl_cells 0 sg13g2_buf_1
 xbmode0 moderaw0 lo vddl_cells 0 sg13g2_buf_1
-xapg vdd_apg 0 pd biasok_pin clk32k det_apg dvs cmp_apg done_apg osend_apg zcd_apg
-+ cmpclk_apg hson_apg lson_apg osrun_apg zcden_apg rstb vddsw
-+ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 readyraw moderaw1 moderaw0
+xapg vdd_apg 0 pd biasok_pin clk32k det_apg dvs cmp_apg done_apg osend_apg zcd_apg paceend
++ cmpclk_apg hson_apg lson_apg osrun_apg zcden_apg pacerun wake_apg rstb vddsw
++ coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0
 + apgcode5 apgcode4 apgcode3 apgcode2 apgcode1 apgcode0 ready mode1 mode0 apg
 xbdet det_apg lo vddl_cells 0 sg13g2_buf_1
 xbcmp cmp_apg lo vddl_cells 0 sg13g2_buf_1
@@ -91,6 +96,10 @@ capg3 lson_apg 0 5f
 capg4 osrun_apg 0 5f
 capg5 zcden_apg 0 5f
 capg6 ready 0 5f
+
+* pacer on the pulse path's run, idle
+xpace vdd_pacer 0 pacerun paceend pacer
+cpaceend paceend 0 5f
 
 * power stage, both commands held low
 xbhs hs_on lo vddl_cells 0 sg13g2_buf_1
@@ -106,7 +115,7 @@ rwind lx lx_s 0.5
 vlx lx_s 0 pwl(0 0 2u 0.8)
 
 .control
-save i(vvin) i(vvddl) i(vbias) i(vctdet) i(vsacomp) i(voneshot) i(vzcd) i(vapg) v(biasok)
+save i(vvin) i(vvddl) i(vbias) i(vctdet) i(vsacomp) i(voneshot) i(vzcd) i(vapg) i(vpacer) v(biasok)
 tran 10n 60u 0 100n
 
 * the reference starts within 40 us at every corner
@@ -118,6 +127,7 @@ meas tran isacomp avg i(vsacomp) from=50u to=60u
 meas tran ioneshot avg i(voneshot) from=50u to=60u
 meas tran izcd avg i(vzcd) from=50u to=60u
 meas tran iapg avg i(vapg) from=50u to=60u
+meas tran ipacer avg i(vpacer) from=50u to=60u
 meas tran biasok_v find v(biasok) at=60u
 
 let ileak_vin_na = -ivin*1e9
@@ -128,11 +138,12 @@ let ileak_sa_comp_na = -isacomp*1e9
 let ileak_oneshot_na = -ioneshot*1e9
 let ileak_zcd_na = -izcd*1e9
 let ileak_apg_na = -iapg*1e9
-let ileak_control_na = ileak_bias_na + ileak_ctdet_na + ileak_sa_comp_na + ileak_oneshot_na + ileak_zcd_na + ileak_vddl_na + ileak_apg_na
+let ileak_pacer_na = -ipacer*1e9
+let ileak_control_na = ileak_bias_na + ileak_ctdet_na + ileak_sa_comp_na + ileak_oneshot_na + ileak_zcd_na + ileak_vddl_na + ileak_apg_na + ileak_pacer_na
 print ileak_vin_na
 print ileak_vddl_na
 print ileak_bias_na ileak_ctdet_na ileak_sa_comp_na
-print ileak_oneshot_na ileak_zcd_na ileak_apg_na
+print ileak_oneshot_na ileak_zcd_na ileak_apg_na ileak_pacer_na
 print ileak_control_na biasok_v
 .endc
 .end

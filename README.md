@@ -61,31 +61,31 @@ Every bench computes its code from this table (bench/code_table.sp). The control
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 756c098 on 2026-12-22, which ran every row at its corners and samples. "Not measured" rows have no figure from a finished run of it.
+Figures below come from the schematic (transistors, no layout yet). Those marked CI are from the clean-clone `.ci/run` of 756c098 on 2026-12-22, which ran every row at its corners and samples, before the zero-current comparator's half-pulse repair. Those marked scratch are from `ngspice` runs of the sign-off decks on 2026-12-22 with the repaired comparator, outside CI, and those marked sim from `signoff sim` at the corner named.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| quiescent | at most 100 nA | 66.4 | tt | transistors (idle) |
-| powerdown | at most 30 nA | 3.18 | tt | transistors (powerdown) |
-| efficiency_300u | at least 80% | 89.37 (tt), 86.39 (ff_hot); ss_cold stopped at 5.93 us, pending | all | transistors (load300) |
-| droop | at most 100 mV | 51.76 (tt), 56.19 (ss_cold), 57.13 (ff_hot), schematic | all | extracted core (droop) |
-| droop_mismatch | at most 100 mV | 39.26 to 51.97 (samples 1 to 4), schematic; sample 5 found no turn-off, pending | tt, 5 samples | extracted core (droop) |
+| quiescent | at most 100 nA | 66.4, CI | tt | transistors (idle) |
+| powerdown | at most 30 nA | 3.18, CI | tt | transistors (powerdown) |
+| efficiency_300u | at least 80% | 89.42 (tt), 89.92 (ss_cold), 86.35 (ff_hot), scratch | all | transistors (load300) |
+| droop | at most 100 mV | 51.76 (tt, sim), 56.19 (ss_cold), 57.13 (ff_hot), CI, schematic | all | extracted core (droop) |
+| droop_mismatch | at most 100 mV | 39.26 to 58.49, sim, schematic | tt, 5 samples | extracted core (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
-| guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75 (samples 1 to 4); sample 5 voided, pending | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | not measured, every run at its 20-minute limit | all | transistors (dvfs) |
+| guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75, sim | tt, 5 samples | transistors (droop) |
+| dvfs_settle | at most 25 us | 300 uA: 4.37 (tt, 50 us hold), 5.01 (ss_cold), 3.34 (ff_hot), scratch before the comparator repair; 10 uA: see signoff/pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
-| efficiency_mismatch | at least 80% | 89.14 to 89.49 | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | 0.083 (0.6 V), 0.170 (0.8 V), 0.124 (1.0 V) | tt | transistors (load300) |
-| regulation | at most 2% | tt as above; ff_hot 0.717, 0.198, 0.111; ss_cold 0.229 (0.6 V), 0.8 V stopped at 5.93 us, 1.0 V at its limit, pending | all | transistors (load300) |
-| regulation_mismatch | at most 2% | 0.047 to 0.433 | tt, 5 samples | transistors (load300) |
-| wake_ready (project row) | at most 120 us | 29.3 (ss_cold) worst, 8.96 (ff_hot) least | all | transistors (wake) |
+| efficiency_mismatch | at least 80% | 89.14 to 89.49, CI | tt, 5 samples | transistors (load300) |
+| regulation_tt | at most 2% | 0.030 (0.6 V), 0.092 (0.8 V), 0.222 (1.0 V), scratch | tt | transistors (load300) |
+| regulation | at most 2% | tt as above; ss_cold 0.175, 0.087, 0.057; ff_hot 0.776, 0.274, 0.216, scratch | all | transistors (load300) |
+| regulation_mismatch | at most 2% | 0.047 to 0.433, CI | tt, 5 samples | transistors (load300) |
+| wake_ready (project row) | at most 120 us | 29.3 (ss_cold) worst, 8.96 (ff_hot) least, CI | all | transistors (wake) |
 | bias_startup | at most 40 us | 10.2 to 33.1 (ss_cold worst) | all | transistors (bias_start) |
 | bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst) | all | transistors (bias_loop) |
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | 19.43, missed | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 19.50, scratch, missed | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22:
@@ -93,17 +93,19 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22:
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | switch and driver leakage from VIN, nA (leakage) | 0.78 | 0.013 | 81.3 | 10 (tt), 250 (ff_hot) |
-| control static current, all blocks, nA (leakage) | 38.2 | 21.1 | 278.4 | |
+| control static current, all blocks, nA (leakage) | 39.6 | 21.2 | 320.3 | |
+| pacer idle, nA (leakage) | 0.09 | 0.01 | 1.51 | |
 | one-shot idle, nA (leakage) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
 | zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |
 | largest voltage on a zcd sg13_lv device pair, V (zcd_block) | 1.272 | 1.166 | 1.408 | VDDL + 0.1 V |
-| zcd trip current, mA (zcd_block) | 1.06 | -1.55 | 3.40 | within 5 mA of zero |
+| zcd trip current, long low-side phase, mA (zcd_block) | 1.91 | -0.61 | 4.40 | within 5 mA of zero |
+| zcd trip current, half pulse of 12.6 mA, mA (zcd_block) | 1.26 | -1.16 | 2.68 | within 2 mA late |
 | one-shot on-time error at codes 4, 19, 40, % (oneshot_block) | -1.1 to 0.2 | 10.5 to 12.1 | -10.5 to -9.8 | within 15 |
 | pacer period, us (pacer_block) | 0.727 | 0.764 | 0.718 | 0.5 to 1 |
 | pacer current while running, uA (pacer_block) | 1.00 | 0.77 | 1.40 | at most 2 |
 | READY after the decision that fires no pulse, ns (apg_block) | 0.47 | 0.77 | 0.32 | |
 
-The pulse path's cells (186.5 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot.
+The pulse path's cells (226.9 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot. The leakage figures are from `make leakage` after the pulse path gained its pacer pins, the zcd figures from zcd_block after the half-pulse repair.
 
 ## Running it
 

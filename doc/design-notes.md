@@ -22,6 +22,9 @@ Failures met while building the first cut, each with its cause and the fix or th
 | tmax 49 ns and 91 ns in place of 70 ns (load300 at tt, VREF 0.8 V) | both passed every event, 760 s and 708 s of analysis; efficiency 89.36 and 89.37%, regulation 0.172% in both |
 | rail start at ss_cold (load300, dvfs, droop) | the operating point fell back to gmin stepping and dropped the .ic on VOUT, so the rail started at 0 V and load300 woke through some hundred half pulses (over 80 CPU minutes). A bench-side source now holds VOUT for the first microsecond and lets go (a 2 us load300 run at ss_cold starts at 0.7917 V with VREF 0.8 V); no finished converter run has used it yet. Written as v(vout) - {vref - 8m}, the hold settled 8 mV above VREF, so the brace expression is written as a sum |
 | wake at ss_cold | stopped at 5.30 us, during the VDDL ramp with PD high, where PD and the level shifters' supply-loss reset cross their thresholds. VDDL between 0.4 and 0.8 V now gets coarse ticks |
+| where the DVS window's cost sits (dvfs at tt, 300 uA, 101 us, scratch run of 2026-12-22 with a progress log) | 2,020 s of analysis: 334 s to the step at 50 us, 433 s for the step's pulses to 55 us, about 1,250 s for the rest of the 50 us hold. In the hold each paced comparison, every 0.72 us, takes about 900 steps, mostly coarse ticks while the pacer's first stage falls, and the detector's gain stage, recovering from 0 V to VDDL over 2.5 us after the step, held fine ticks for about 1 us. Switching edges take steps of about 5 ps from the truncation error, some 200 to 270 steps an edge, whatever the governor does. The hold is now the step plus 35 us (40 us; the step settled in 4.37 us) |
+| an XSPICE square oscillator, which sets temporary breakpoints that do not cut the next step to a tenth, in place of d_osc (dvfs and load300 at tt) | fine stretches took 2 steps a nanosecond instead of about 8, but the runs took only 10 to 20% fewer steps, since the switching edges dominate; both stopped with a step of 8.75e-20 s (load300 at 19.82 us, dvfs at 52.52 us), where the oscillator's next breakpoint landed a rounding error past the current time. Not kept |
+| tmax 49 and 91 ns in place of 70 ns for the other benches at tt (scratch runs of 2026-12-22, with the zero-current comparator before its half-pulse repair) | every run finished: idle 66.58 and 66.28 nA, powerdown 3.177 nA in both, wake 15.74 and 15.75 us, droop 51.76 and 51.75 mV, dvfs at 300 uA settle_us 4.37 in both |
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
 
@@ -63,6 +66,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Thick-oxide bottom-plate switches of 1 um a unit made the retrigger 5% short at ss_cold, and 4 um a unit loaded the ramp with the junctions of unselected bits (code 4 at +19%). They are 2 um a unit with a smaller base capacitor.
 - The zcd's o2 hold, gated by the enable, released too early and o2 reached -0.107 V. It is gated from the clamp node, and kk now sits at VDDL while idle, so lv_max_v is 1.408 V at ff_hot (make zcd-lv).
 - The zcd trip moves about 2 mA for 0.1 um of xp2's length. At 8.6 um ff_hot tripped at 5.48 mA, at 8.4 um ss_cold never tripped inside the window, and 8.5 um gives 1.06 (tt), -1.55 (ss_cold) and 3.40 mA (ff_hot).
+- At ss_cold with VREF 1.0 V the wake burst never ended. Each half pulse (191 ns high side, 12.6 to 20 mA peak) left the low side on for 113 to 135 ns, about 60 ns past the zero crossing, so the inductor current reversed to -9, -12.8, -14.8 and -16 mA and every pulse took charge out of the output (load300, scratch run to 34.6 us). The gate kick of the comparator ran until the end of the blank and left g about 0.1 V high at ss_cold, and m2 needed some 60 ns to pull it back, which the long low-side phase of the block bench hid. The kick now ends at the clamp release (xk on rlin), xbd is 4/4 um instead of 2 x 8/8 um so that pb settles within a half pulse, and xp2 is 8.55 um. zcd_block gained a half-pulse case (12.6 mA, 0.213 mA/ns): it trips 1.16 mA late at ss_cold (12.91 mA before), 1.26 mA early at tt and 2.68 mA early at ff_hot, and the long phase trips at -0.61, 1.91 and 4.40 mA. A 20 mA half pulse at ff_hot, from a scratch copy of the bench, trips 7.35 mA early, which only leaves the rest of the current to the low side's body diode. With the change, load300 at ss_cold finished at VREF 0.6, 0.8 and 1.0 V (87.52, 89.92 and 91.88 %, regulation 0.175, 0.087 and 0.057 %), and at tt (VREF 0.8 and 1.0 V) and ff_hot (VREF 1.0 V) gave 89.42, 91.03 and 88.16 % (scratch runs of 2026-12-22, schematic).
 
 ## Power stage
 
@@ -81,7 +85,13 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## Clean-clone CI run of 756c098 (2026-12-22, schematic)
 
-- load300 at ss_cold, VREF 0.8 V: "timestep too small" at 5.93 us, while VDDL ramps through 0.64 V with PD low, where the governor gives only 5 ns ticks. VREF 1.0 V did not finish within its limit; VREF 0.6 V gave 87.42 % and 0.229 %. Cause of the stop not yet found; efficiency_300u and regulation stay pending. ff_hot gave 83.91 / 86.39 / 88.17 % and 0.717 / 0.198 / 0.111 % at VREF 0.6 / 0.8 / 1.0 V.
-- droop at tt sample 5: the phase flop saw no low-side turn-off with READY and PFM within 330 us, so the step never came and the bench failed, as it is written to. Why that sample's converter issued no turn-off in PFM after READY is not yet known; droop_mismatch and guard_band_mismatch stay pending.
-- load300 bench defect, found reading the ss_cold operating point: the load's enable compares READY with half of the SoC supply, which is 0 V at power-up, so the 300 uA load is on from the start until the supply ramps. The rail can therefore drift down from its held start value before READY; the drift was not measured. Not yet mended; the window still opens only after READY and the state check.
-- dvfs: every run at every corner reached its 20-minute limit; dvfs_settle stays pending.
+- load300 at ss_cold, VREF 0.8 V: "timestep too small" at 5.93 us, while VDDL ramps through 0.64 V with PD low, where the governor gives only 5 ns ticks. VREF 1.0 V did not finish within its limit; VREF 0.6 V gave 87.42 % and 0.229 %. Cause of the stop not yet found; efficiency_300u and regulation stay pending. ff_hot gave 83.91 / 86.39 / 88.17 % and 0.717 / 0.198 / 0.111 % at VREF 0.6 / 0.8 / 1.0 V. The stop did not recur once the bench's load waited for the SoC supply (below); VREF 1.0 V ran into the late zero-current trip described under the comparators.
+- droop at tt sample 5: the phase flop saw no low-side turn-off with READY and PFM within 330 us, so the step never came and the bench failed, as it is written to. The wake of that sample ended with VOUT at 0.8117 V, 11.7 mV above VREF, while its first PFM decision to fire came at 0.796 V, so at 10 uA on 470 nF the rail took 740 us to come down to it. The run now lasts up to 800 us: sample 5 stepped at 765.4 us and gave 58.49 mV of droop, and the five samples 39.26 to 58.49 mV, guard band 24.53 to 25.75 mV (signoff sim droop at tt with five samples, 2026-12-22, schematic). Why the wake of that sample stops about 12 mV higher than its PFM decisions trip is not known; it costs 640 us of simulated idle, about 270 s of analysis.
+- load300 bench defect, found reading the ss_cold operating point: the load's enable compared READY with half of the SoC supply, which is 0 V at power-up, so the 300 uA load was on from the start until the supply ramped, and the rail ran down from its held start value during the VDDL ramp. The enable now also waits for the SoC supply to pass half of VDDL. With it, load300 at ss_cold, VREF 0.8 V, finished: 89.80 %, 0.033 %, 467 s of analysis (signoff sim at ss_cold, 2026-12-22); at tt, VREF 0.8 V, the figures did not move (89.37 %, 0.164 %, 472 s).
+- dvfs: every run at every corner reached its 20-minute limit. Scratch runs of the deck with the hold cut to 40 us, 300 uA, finished in 2,091 s (ss_cold), 1,740 s (ff_hot) and, with the 50 us hold, 2,020 s (tt), with the machine shared by up to 13 runs; settle_us 5.01, 3.34 and 4.37. The bench's limit is now 50 minutes.
+
+## Scratch runs of 2026-12-22 (schematic)
+
+- dvfs at 10 uA: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us is the whole 40 us hold at both corners, against 25 us. ss_cold settled in 4.86 us. The full code is held while the detector is asserted, and its release delay (0.54 to 1.25 us on ctdet_block) is the likely reason a full pulse is fired inside the guard band; this is not yet measured. dvfs_settle stays pending.
+- The leakage bench had fallen behind the pulse path's pins (no pacer, a READY input that no longer exists) and stopped before simulating. With the pacer added and the pins mended it stopped at ss_cold at 0.98 us with "timestep too small", with tmax 14, 26 and 100 ns, while the supplies ramped through about 0.5 V; it passed at 20 ns only. Breakpoints every 0.5 ns from 0.4 to 1.6 us carried it at tmax 70, 100 and 140 ns (control 21.17, 21.17 and 21.16 nA). make leakage now gives a control current of 39.6 (tt), 21.2 (ss_cold) and 320.3 nA (ff_hot), the pacer 0.09, 0.01 and 1.51 nA.
+
