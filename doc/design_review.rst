@@ -132,7 +132,7 @@ The first cut was read block by block and its benches were rerun. The repairs be
      - Whole-converter transients died with "Timestep too small" at switching events (the BIAS_OK snap with the reset release, zero-current trips). PSP103 has no voltage limiting and a diverged Newton iterate poisons every retry.
      - serious
      - A bench-side step governor (bench/governor.sp) ticks at 0.5 ns through every event of the converter, at 5 ns through the quiet parts of a pulse and the approach to the BIAS_OK snap and the pacer's end, and not at all between events. Each approach is recorded in the design notes.
-     - Every converter bench and the wake deck at every corner in the sign-off run. load300 at tt with VREF 0.6, 0.8 and 1.0 V, and at ss_cold and ff_hot with 0.8 V, wake at all three corners, idle, powerdown and droop at tt, all run through every event. At tt every converter bench and the wake deck also finished with tmax at 0.7 and 1.3 times its 70 ns (design notes).
+     - Every converter bench and the wake deck at every corner in the sign-off run, except dvfs at ss_cold with 300 uA, which reached its 50-minute limit in the clean-clone CI run of d44fd7a. load300 at tt with VREF 0.6, 0.8 and 1.0 V, and at ss_cold and ff_hot with 0.8 V, wake at all three corners, idle, powerdown and droop at tt, all run through every event. At tt every converter bench and the wake deck also finished with tmax at 0.7 and 1.3 times its 70 ns (design notes).
    * - L2
      - Converter decks called ``tran 5n ...`` with no maximum step.
      - serious
@@ -147,7 +147,7 @@ The first cut was read block by block and its benches were rerun. The repairs be
      - The droop bench's phase run started 3 mV above VREF and passed only for a trip point near the typical one.
      - serious
      - One run: the rail starts 3 mV below VREF, and a bench-side flop steps the load 10 uA to 5 mA (100 ns edges, for 10 us) at the first low-side turn-off in pfm after READY. A run with no such turn-off fails with that reason. The run lasts up to 800 us, because the wake of one sample ended 11.7 mV above its first pfm trip.
-     - droop (rows droop, droop_mismatch, guard_band, guard_band_mismatch). signoff sim at tt with five samples: droop 51.76 mV, samples 39.26 to 58.49 mV, sample 5 stepped at 765.4 us.
+     - droop (rows droop, droop_mismatch, guard_band, guard_band_mismatch). signoff sim at tt with five samples, before the comparator's half-pulse repair: droop 51.76 mV, samples 39.26 to 58.49 mV, sample 5 stepped at 765.4 us. CI run of d44fd7a: 51.21 (tt), 55.82 (ss_cold), 57.65 mV (ff_hot), samples 39.30 to 58.75 mV.
    * - L5
      - The powerdown bench could pass with PD outside a pulse or with a pulse after PD, and its 10 uA sink drove VOUT to -0.5 V.
      - serious
@@ -217,7 +217,7 @@ The first cut was read block by block and its benches were rerun. The repairs be
      - A 0.2 V step of half pulses took about 35 pulses, because the full code came back only from the second CLK32K edge after DVS rose.
      - serious
      - While DVS is high an asserted detector selects the full code at once, and half pulses finish the last 25 mV.
-     - apg_block: code full with DVS and DET high, 2.27 ns from DET (tt). dvfs at 300 uA, scratch runs: settle 4.37 us (tt), 5.01 us (ss_cold), 3.34 us (ff_hot).
+     - apg_block: code full with DVS and DET high, 2.27 ns from DET (tt). dvfs in the CI run of d44fd7a: settle 3.42 to 5.91 us at both loads and every corner, except ss_cold at 300 uA, which did not finish.
    * - L19
      - READY waited two to three CLK32K periods for the controller's synchroniser after wake.
      - serious

@@ -61,31 +61,31 @@ Every bench computes its code from this table (bench/code_table.sp). The control
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet). Those marked CI are from the clean-clone `.ci/run` of 756c098 on 2026-12-22, which ran every row at its corners and samples, before the zero-current comparator's half-pulse repair. Those marked scratch are from `ngspice` runs of the sign-off decks on 2026-12-22 with the repaired comparator, outside CI, and those marked sim from `signoff sim` at the corner named.
+Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of d44fd7a on 2026-12-22, which ran every row at its corners and samples.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| quiescent | at most 100 nA | 66.4, CI | tt | transistors (idle) |
-| powerdown | at most 30 nA | 3.18, CI | tt | transistors (powerdown) |
-| efficiency_300u | at least 80% | 89.42 (tt), 89.92 (ss_cold), 86.35 (ff_hot), scratch | all | transistors (load300) |
-| droop | at most 100 mV | 51.76 (tt, sim), 56.19 (ss_cold), 57.13 (ff_hot), CI, schematic | all | extracted core (droop) |
-| droop_mismatch | at most 100 mV | 39.26 to 58.49, sim, schematic | tt, 5 samples | extracted core (droop) |
+| quiescent | at most 100 nA | 66.4 | tt | transistors (idle) |
+| powerdown | at most 30 nA | 3.18 | tt | transistors (powerdown) |
+| efficiency_300u | at least 80% | 89.42 (tt), 89.92 (ss_cold), 86.35 (ff_hot) | all | transistors (load300) |
+| droop | at most 100 mV | 51.21 (tt), 55.82 (ss_cold), 57.65 (ff_hot), schematic | all | extracted core (droop) |
+| droop_mismatch | at most 100 mV | 39.30 to 58.75, schematic | tt, 5 samples | extracted core (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
-| guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75, sim | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | 300 uA: 4.37 (tt, 50 us hold), 5.01 (ss_cold), 3.34 (ff_hot), scratch before the comparator repair; 10 uA: see signoff/pending | all | transistors (dvfs) |
+| guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75 | tt, 5 samples | transistors (droop) |
+| dvfs_settle | at most 25 us | 10 uA: 3.61 (tt), 4.79 (ss_cold), 3.42 (ff_hot); 300 uA: 4.30 (tt), 5.91 (ff_hot); ss_cold at 300 uA did not finish within 50 minutes, pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
-| efficiency_mismatch | at least 80% | 89.14 to 89.49, CI | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | 0.030 (0.6 V), 0.092 (0.8 V), 0.222 (1.0 V), scratch | tt | transistors (load300) |
-| regulation | at most 2% | tt as above; ss_cold 0.175, 0.087, 0.057; ff_hot 0.776, 0.274, 0.216, scratch | all | transistors (load300) |
-| regulation_mismatch | at most 2% | 0.047 to 0.433, CI | tt, 5 samples | transistors (load300) |
-| wake_ready (project row) | at most 120 us | 29.3 (ss_cold) worst, 8.96 (ff_hot) least, CI | all | transistors (wake) |
+| efficiency_mismatch | at least 80% | 89.25 to 89.47 | tt, 5 samples | transistors (load300) |
+| regulation_tt | at most 2% | 0.030 (0.6 V), 0.092 (0.8 V), 0.222 (1.0 V) | tt | transistors (load300) |
+| regulation | at most 2% | tt as above; ss_cold 0.175, 0.087, 0.057; ff_hot 0.776, 0.274, 0.216 | all | transistors (load300) |
+| regulation_mismatch | at most 2% | 0.002 to 0.128 | tt, 5 samples | transistors (load300) |
+| wake_ready (project row) | at most 120 us | 15.69 (tt), 27.91 (ss_cold), 8.94 (ff_hot) | all | transistors (wake) |
 | bias_startup | at most 40 us | 10.2 to 33.1 (ss_cold worst) | all | transistors (bias_start) |
 | bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst) | all | transistors (bias_loop) |
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | 19.50, scratch, missed | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 19.50, missed | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22:
@@ -116,7 +116,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 756c098 (8 cores, 2026-12-22) took 62.7 minutes and ended SIGNOFF FAIL on two rows then missing from signoff/pending: droop_mismatch and guard_band_mismatch, whose tt sample 5 found no low-side turn-off after READY. With them pending, the clean-clone run of 2b56df1 took 70.9 minutes and ended SIGNOFF OPEN (exit 0). CPU times from its ngspice logs ('Total analysis time', schematic): load300 429 to 591 s (ss_cold VREF 0.8 V stopped at 112 s, VREF 1.0 V hit its 25-minute limit), idle 658 s, powerdown 906 s, wake 549 s (tt), 995 s (ss_cold), 430 s (ff_hot), droop converter runs that finished 648 to 1001 s, and every dvfs run hit its 20-minute limit.
+A whole `bash .ci/run` on a clean clone of d44fd7a (8 cores, 2026-12-22) took 70.8 minutes and ended SIGNOFF OPEN (exit 0), with dvfs_settle open because its ss_cold run at 300 uA reached the bench's 50-minute limit. CPU times from its ngspice logs ('Total analysis time', schematic): load300 497 to 598 s, idle 732 s, powerdown 972 s, wake 412 s (ff_hot), 521 s (tt) and 732 s (ss_cold), droop converter runs 490 to 996 s, and the five dvfs runs that finished 1,348 to 1,828 s.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 

@@ -86,12 +86,12 @@ Failures met while building the first cut, each with its cause and the fix or th
 ## Clean-clone CI run of 756c098 (2026-12-22, schematic)
 
 - load300 at ss_cold, VREF 0.8 V: "timestep too small" at 5.93 us, while VDDL ramps through 0.64 V with PD low, where the governor gives only 5 ns ticks. VREF 1.0 V did not finish within its limit; VREF 0.6 V gave 87.42 % and 0.229 %. Cause of the stop not yet found; efficiency_300u and regulation stay pending. ff_hot gave 83.91 / 86.39 / 88.17 % and 0.717 / 0.198 / 0.111 % at VREF 0.6 / 0.8 / 1.0 V. The stop did not recur once the bench's load waited for the SoC supply (below); VREF 1.0 V ran into the late zero-current trip described under the comparators.
-- droop at tt sample 5: the phase flop saw no low-side turn-off with READY and PFM within 330 us, so the step never came and the bench failed, as it is written to. The wake of that sample ended with VOUT at 0.8117 V, 11.7 mV above VREF, while its first PFM decision to fire came at 0.796 V, so at 10 uA on 470 nF the rail took 740 us to come down to it. The run now lasts up to 800 us: sample 5 stepped at 765.4 us and gave 58.49 mV of droop, and the five samples 39.26 to 58.49 mV, guard band 24.53 to 25.75 mV (signoff sim droop at tt with five samples, 2026-12-22, schematic). Why the wake of that sample stops about 12 mV higher than its PFM decisions trip is not known; it costs 640 us of simulated idle, about 270 s of analysis.
+- droop at tt sample 5: the phase flop saw no low-side turn-off with READY and PFM within 330 us, so the step never came and the bench failed, as it is written to. The wake of that sample ended with VOUT at 0.8117 V, 11.7 mV above VREF, while its first PFM decision to fire came at 0.796 V, so at 10 uA on 470 nF the rail took 740 us to come down to it. The run now lasts up to 800 us: sample 5 stepped at 765.4 us and gave 58.49 mV of droop, and the five samples 39.26 to 58.49 mV, guard band 24.53 to 25.75 mV (signoff sim droop at tt with five samples, 2026-12-22, schematic). Why the wake of that sample stops about 12 mV higher than its PFM decisions trip is not known; it costs 640 us of simulated idle, about 270 s of analysis. With the comparator's half-pulse repair the same sample stepped at 32.96 us in the clean-clone CI run of d44fd7a (58.75 mV), so its long wait came with the late zero-current trip; the 800 us run length stays for other samples.
 - load300 bench defect, found reading the ss_cold operating point: the load's enable compared READY with half of the SoC supply, which is 0 V at power-up, so the 300 uA load was on from the start until the supply ramped, and the rail ran down from its held start value during the VDDL ramp. The enable now also waits for the SoC supply to pass half of VDDL. With it, load300 at ss_cold, VREF 0.8 V, finished: 89.80 %, 0.033 %, 467 s of analysis (signoff sim at ss_cold, 2026-12-22); at tt, VREF 0.8 V, the figures did not move (89.37 %, 0.164 %, 472 s).
 - dvfs: every run at every corner reached its 20-minute limit. Scratch runs of the deck with the hold cut to 40 us, 300 uA, finished in 2,091 s (ss_cold), 1,740 s (ff_hot) and, with the 50 us hold, 2,020 s (tt), with the machine shared by up to 13 runs; settle_us 5.01, 3.34 and 4.37. The bench's limit is now 50 minutes.
 
 ## Scratch runs of 2026-12-22 (schematic)
 
-- dvfs at 10 uA: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us is the whole 40 us hold at both corners, against 25 us. ss_cold settled in 4.86 us. The full code is held while the detector is asserted, and its release delay (0.54 to 1.25 us on ctdet_block) is the likely reason a full pulse is fired inside the guard band; this is not yet measured. dvfs_settle stays pending.
+- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot came with the late zero-current trip; how the trip moved the last full pulse was not traced. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; why is not yet known, and dvfs_settle stays pending.
 - The leakage bench had fallen behind the pulse path's pins (no pacer, a READY input that no longer exists) and stopped before simulating. With the pacer added and the pins mended it stopped at ss_cold at 0.98 us with "timestep too small", with tmax 14, 26 and 100 ns, while the supplies ramped through about 0.5 V; it passed at 20 ns only. Breakpoints every 0.5 ns from 0.4 to 1.6 us carried it at tmax 70, 100 and 140 ns (control 21.17, 21.17 and 21.16 nA). make leakage now gives a control current of 39.6 (tt), 21.2 (ss_cold) and 320.3 nA (ff_hot), the pacer 0.09, 0.01 and 1.51 nA.
 
