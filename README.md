@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of 756c098 (2026-12-22, schematic, figures under Results) finished every converter bench at tt and ff_hot and the wake deck at all three corners, with the rail held at its start value for the first microsecond. It did not finish load300 at ss_cold (VREF 0.8 V stops at 5.93 us during the VDDL ramp, VREF 1.0 V reaches its limit), any dvfs run, or the droop run of tt sample 5, which found no low-side turn-off after READY; those rows are in signoff/pending.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of d44fd7a (2026-12-22, schematic, figures under Results) finished every converter bench and the wake deck at every corner and mismatch sample, with the rail held at its start value for the first microsecond, except the dvfs run at ss_cold with 300 uA, which reached its 50-minute limit. That row, and the rows of the model, the logic benches and the flow that are not built yet, are in signoff/pending.
 
 ## Block diagram
 
