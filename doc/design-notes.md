@@ -92,6 +92,6 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## Scratch runs of 2026-12-22 (schematic)
 
-- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot came with the late zero-current trip; how the trip moved the last full pulse was not traced. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; why is not yet known, and dvfs_settle stays pending.
+- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot came with the late zero-current trip; how the trip moved the last full pulse was not traced. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; why is not yet known, and dvfs_settle stays pending. A scratch run of the CI deck with a progress log (alone on one core, the machine otherwise idle) spent about 110 s in the operating point, reached BIAS_OK and the wake at 30 to 35 us in 427 s, the step at 50 us after 568 s of transient, and then advanced about 1 us every 150 to 200 s through 57.9 us, where it was read at 1,684 s; at that pace the 40 us hold alone would take well over an hour. Which events fill the DVS window at ss_cold with the repaired comparator has not been traced.
 - The leakage bench had fallen behind the pulse path's pins (no pacer, a READY input that no longer exists) and stopped before simulating. With the pacer added and the pins mended it stopped at ss_cold at 0.98 us with "timestep too small", with tmax 14, 26 and 100 ns, while the supplies ramped through about 0.5 V; it passed at 20 ns only. Breakpoints every 0.5 ns from 0.4 to 1.6 us carried it at tmax 70, 100 and 140 ns (control 21.17, 21.17 and 21.16 nA). make leakage now gives a control current of 39.6 (tt), 21.2 (ss_cold) and 320.3 nA (ff_hot), the pacer 0.09, 0.01 and 1.51 nA.
 
