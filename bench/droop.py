@@ -8,7 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET_MV = 25.0
 BAND_MV = (20.0, 50.0)
 VREF = 0.8
-# a wake can end some 12 mV above the first pfm trip, 740 us of decay at 10 uA (tt sample 5)
+# room for a wake that ends well above the first pfm trip; one sample once needed 740 us
+# of decay at 10 uA before its first pulse
 STOP = 800e-6
 
 
