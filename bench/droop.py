@@ -172,7 +172,8 @@ xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 + gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
 
 .include {os.path.join(ROOT, "bench", "governor.sp")}
-vgevt gevt 0 0
+* window over the trigger's reset release, which switches the flop's cells
+vgevt gevt 0 pwl(0 0 0.998u 0 0.9981u 1 1.05u 1 1.0501u 0)
 
 * rail held 3 mV below the reference through the first microsecond
 bhold vout 0 i = (time < 1u) ? (v(vout) - {VREF - 0.003:.4g}) : 0

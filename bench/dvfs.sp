@@ -25,9 +25,12 @@ xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtri
 + b5={ton_b5} b4={ton_b4} b3={ton_b3} b2={ton_b2} b1={ton_b1} b0={ton_b0}
 + g3={trim_b3} g2={trim_b2} g1={trim_b1} g0={trim_b0}
 
-* load sink
+* load sink, switched on by the SoC once its supply is up and READY is seen, with a 100 ns edge
+bloadon loadon 0 v = (v(vsoc) > {0.5*vdd} && v(ready) > 0.5*v(vsoc)) ? 1 : 0
+rloadon loadon loadctl 1k
+cloadon loadctl 0 100p
 vload vout load 0
-iload load 0 {iload}
+bload load 0 i = {iload}*v(loadctl)
 
 xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 + gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail

@@ -44,9 +44,12 @@ bload load 0 i = (10u + 5m*v(burst))*min(1, max(0, v(load)/50m))
 xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
 + gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
 
-* step governor; PD itself follows a governed pulse, the DVS edges get windows
+* step governor; PD itself follows a governed pulse; the DVS edges, the trigger's reset release
+* and its arming edge get windows, as each switches cells of the trigger
 .include bench/governor.sp
-vgevt gevt 0 pulse(0 1 {100u - 2n} 0.1n 0.1n 100n 10u)
+vgevtd gevtd 0 pulse(0 1 {100u - 2n} 0.1n 0.1n 100n 10u)
+vgevta gevta 0 pwl(0 0 0.998u 0 0.9981u 1 1.05u 1 1.0501u 0 33.998u 0 33.9981u 1 34.05u 1 34.0501u 0)
+bgevt gevt 0 v = max(v(gevtd), v(gevta))
 
 * rail held at its start value through the first microsecond, so the start does not depend on
 * the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
