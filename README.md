@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of d44fd7a (2026-12-22, schematic, figures under Results) finished every converter bench and the wake deck at every corner and mismatch sample, with the rail held at its start value for the first microsecond, except the dvfs run at ss_cold with 300 uA, which reached its 50-minute limit. That row, and the rows of the model, the logic benches and the flow that are not built yet, are in signoff/pending.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of 13eab87 (2026-12-23, schematic, figures under Results) finished every converter bench and the wake deck at every corner and mismatch sample, the dvfs run at ss_cold with 300 uA among them. It ended SIGNOFF FAIL, because dvfs_settle, which that commit had taken off the pending list, missed at 10 uA at tt and ss_cold; the row is back in signoff/pending with those figures, beside the rows of the model, the logic benches and the flow that are not built yet.
 
 ## Block diagram
 
@@ -61,7 +61,7 @@ Every bench computes its code from this table (bench/code_table.sp). The control
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of d44fd7a on 2026-12-22, which ran every row at its corners and samples.
+Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 13eab87 on 2026-12-23, which ran every row at its corners and samples.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Figures below come from the schematic (transistors, no layout yet), from the cle
 | droop_mismatch | at most 100 mV | 39.30 to 58.75, schematic | tt, 5 samples | extracted core (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
 | guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75 | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | 10 uA: 3.61 (tt), 4.79 (ss_cold), 3.42 (ff_hot); 300 uA: 4.30 (tt), 5.91 (ff_hot); ss_cold at 300 uA did not finish within 50 minutes, pending | all | transistors (dvfs) |
+| dvfs_settle | at most 25 us | 10 uA: 40, never within 10 mV (tt), 37.04 (ss_cold), 3.42 (ff_hot), missed, pending; 300 uA: 4.36 (tt), 6.33 (ss_cold), 3.34 (ff_hot) | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
 | efficiency_mismatch | at least 80% | 89.25 to 89.47 | tt, 5 samples | transistors (load300) |
@@ -116,7 +116,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of d44fd7a (8 cores, 2026-12-22) took 70.8 minutes and ended SIGNOFF OPEN (exit 0), with dvfs_settle open because its ss_cold run at 300 uA reached the bench's 50-minute limit. CPU times from its ngspice logs ('Total analysis time', schematic): load300 497 to 598 s, idle 732 s, powerdown 972 s, wake 412 s (ff_hot), 521 s (tt) and 732 s (ss_cold), droop converter runs 490 to 996 s, and the five dvfs runs that finished 1,348 to 1,828 s.
+A whole `bash .ci/run` on a clean clone of 13eab87 (8 cores, 2026-12-23, with two scratch runs sharing the machine for its first 17 minutes) took 73.3 minutes and ended SIGNOFF FAIL (exit 2), because dvfs_settle, missed at 10 uA, was not on that commit's pending list; the row is pending again. CPU times from its ngspice logs ('Total analysis time', schematic): load300 533 to 717 s, idle 882 s, powerdown 1,088 s, wake 508 s (ff_hot), 633 s (tt) and 833 s (ss_cold), droop converter runs 558 to 1,092 s, dvfs 1,481 to 2,494 s (ss_cold at 300 uA the longest). The clean-clone run of d44fd7a (2026-12-22) took 70.8 minutes, with load300 at 497 to 598 s, and its dvfs run at ss_cold with 300 uA stopped at the 50-minute limit.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 

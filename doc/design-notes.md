@@ -25,6 +25,11 @@ Failures met while building the first cut, each with its cause and the fix or th
 | where the DVS window's cost sits (dvfs at tt, 300 uA, 101 us, scratch run of 2026-12-22 with a progress log) | 2,020 s of analysis: 334 s to the step at 50 us, 433 s for the step's pulses to 55 us, about 1,250 s for the rest of the 50 us hold. In the hold each paced comparison, every 0.72 us, takes about 900 steps, mostly coarse ticks while the pacer's first stage falls, and the detector's gain stage, recovering from 0 V to VDDL over 2.5 us after the step, held fine ticks for about 1 us. Switching edges take steps of about 5 ps from the truncation error, some 200 to 270 steps an edge, whatever the governor does. The hold is now the step plus 35 us (40 us; the step settled in 4.37 us) |
 | an XSPICE square oscillator, which sets temporary breakpoints that do not cut the next step to a tenth, in place of d_osc (dvfs and load300 at tt) | fine stretches took 2 steps a nanosecond instead of about 8, but the runs took only 10 to 20% fewer steps, since the switching edges dominate; both stopped with a step of 8.75e-20 s (load300 at 19.82 us, dvfs at 52.52 us), where the oscillator's next breakpoint landed a rounding error past the current time. Not kept |
 | tmax 49 and 91 ns in place of 70 ns for the other benches at tt (scratch runs of 2026-12-22, with the zero-current comparator before its half-pulse repair) | every run finished: idle 66.58 and 66.28 nA, powerdown 3.177 nA in both, wake 15.74 and 15.75 us, droop 51.76 and 51.75 mV, dvfs at 300 uA settle_us 4.37 in both |
+| trtol 7 with the XSPICE governor (`option xtrtol=7`, in place of the trtol of 1 that ngspice sets when A devices are present; load300 at tt and dvfs at ss_cold with 300 uA, scratch runs of 2026-12-23) | both stopped with a step of 8.75e-20 s, load300 at 21.00 us at a level-shifter node and dvfs at 33.68 us in the wake after BIAS_OK. Not kept |
+| tmax 49 and 91 ns with the repaired zero-current comparator (idle, powerdown, wake, droop and dvfs at 300 uA, at tt; scratch runs of 2026-12-23) | idle 66.58 and 66.28 nA, wake 15.69 and 15.70 us, droop 51.21 and 51.20 mV, dvfs settle 4.30 us in both. powerdown passed at 49 ns (3.177 nA) and stopped at 91 ns at 34.0035 us with a step of 1.1e-19 s, inside the 10 ns arming edge of the bench's own PD trigger, which switches a buffer and the D input of its flop and had no governor window |
+| windows over the benches' own trigger edges: powerdown's arming edge at 34 us and its trigger's reset release at 1 us, droop's reset release at 1 us | powerdown at tt passed at tmax 49, 70 and 91 ns, 3.177 nA in all three with PD at 37.25 us; droop at tt gave 51.21, 51.21 and 51.20 mV |
+| the dvfs load switched on at READY, as in load300 (below) | dvfs at 300 uA and tt passed at tmax 49, 70 and 91 ns, settle 4.36 us in all three, 1,643 to 1,662 s of analysis with seven runs sharing the machine; at ss_cold and tmax 70 ns, 6.33 us in 2,105 s. In the clean-clone CI run of 13eab87 all six dvfs runs finished, ss_cold at 300 uA in 2,494 s, but the 10 uA runs at tt and ss_cold now overshot (below) |
+| tmax 49 and 91 ns for load300 with the repaired comparator and the load enable that waits for the SoC supply (tt, VREF 0.8 V, scratch runs of 2026-12-23) | both passed, 707 and 691 s of analysis; efficiency 89.41 and 89.42%, regulation 0.092% in both |
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
 
@@ -92,6 +97,11 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## Scratch runs of 2026-12-22 (schematic)
 
-- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot came with the late zero-current trip; how the trip moved the last full pulse was not traced. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; why is not yet known, and dvfs_settle stays pending. A scratch run of the CI deck with a progress log (alone on one core, the machine otherwise idle) spent about 110 s in the operating point, reached BIAS_OK and the wake at 30 to 35 us in 427 s, the step at 50 us after 568 s of transient, and then advanced about 1 us every 150 to 200 s through 57.9 us, where it was read at 1,684 s; at that pace the 40 us hold alone would take well over an hour. Which events fill the DVS window at ss_cold with the repaired comparator has not been traced.
+- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot came with the late zero-current trip; how the trip moved the last full pulse was not traced. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; the cause, found on 2026-12-23, is below. A scratch run of the CI deck with a progress log (alone on one core, the machine otherwise idle) spent about 110 s in the operating point, reached BIAS_OK and the wake at 30 to 35 us in 427 s, the step at 50 us after 568 s of transient, and then advanced about 1 us every 150 to 200 s through 57.9 us, where it was read at 1,684 s; at that pace the 40 us hold alone would take well over an hour. A trace of 2026-12-23 (below) showed that most of this stretch was the step's pulses, and that the hold runs at about 30 s a microsecond.
 - The leakage bench had fallen behind the pulse path's pins (no pacer, a READY input that no longer exists) and stopped before simulating. With the pacer added and the pins mended it stopped at ss_cold at 0.98 us with "timestep too small", with tmax 14, 26 and 100 ns, while the supplies ramped through about 0.5 V; it passed at 20 ns only. Breakpoints every 0.5 ns from 0.4 to 1.6 us carried it at tmax 70, 100 and 140 ns (control 21.17, 21.17 and 21.16 nA). make leakage now gives a control current of 39.6 (tt), 21.2 (ss_cold) and 320.3 nA (ff_hot), the pacer 0.09, 0.01 and 1.51 nA.
 
+## Scratch runs of 2026-12-23 (schematic)
+
+- dvfs at ss_cold with 300 uA, traced to 62 us with the repaired comparator (1,862 s of analysis, with seven other runs sharing the machine): 113 s in the operating point, where gmin and source stepping fail and ngspice falls back to its transient operating point; 108 s in the VDDL ramp; 425 s from 30 to 35 us for BIAS_OK at 33.1 us and a wake of four half pulses; 830 s for the eleven full pulses of the step from 50 to 55 us, some 3,200 steps and 75 s a pulse, of which about half fall in the 45 ns after each switch command and most of the rest while the one-shot ramp is within 60 mV of its threshold and while LX is above -3 mV; then about 30 s a microsecond through the hold, some 800 steps a paced comparison. The slow stretch read in the progress log of 2026-12-22 was the step's pulses, not the hold, so the whole run needs some 2,700 s on a full machine, and the clean-clone CI run of d44fd7a, which started it 21 minutes in with the machine full, stopped it at its 50-minute limit.
+- In that trace the dvfs deck's load was on from time zero, so the rail ran from its held 0.594 V down to 0.573 V before BIAS_OK, and wake needed four half pulses to bring it to 0.606 V. The load now waits for the SoC supply and READY, as in load300, so wake starts from the held value. With it the same run at ss_cold finished in 2,105 s with seven runs sharing the machine, settle 6.33 us. Listing dvfs first in the sign-off configuration did not make signoff start its runs first (clean-clone CI run of 13eab87, which started droop, idle, load300 and powerdown first), so that order was dropped.
+- dvfs at 10 uA missed in the clean-clone CI run of 13eab87, the first with the load switched on at READY. At tt the step's full pulses raised the rail about 25 mV every 0.5 us (0.7683, 0.7924 V at 54.0 and 54.5 us), and the last, fired at 0.7924 V, took it to 0.8148 V and then 0.8174 V, 17.4 mV above VREF; a 10 uA load brings it down 0.7 mV in the 40 us hold, so settle_us printed the whole hold. At ss_cold the rail peaked at 0.8108 V and came within 10 mV after 37.04 us. The 300 uA runs settled in 4.36 (tt), 6.33 (ss_cold) and 3.34 us (ff_hot), and ff_hot at 10 uA in 3.42 us. While DVS is high the full code follows the detector, whose delay (0.83 us at tt, ctdet_block) spans more than one full pulse, so nothing stops a full pulse fired within 25 mV of VREF; where the last one lands depends on where the rail stands when the step comes, and the CI run of d44fd7a, whose load was on from time zero, had settled the same two runs in 3.61 and 4.79 us. dvfs_settle is pending with these figures; a repair has to end the full code before the rail comes within one full pulse of VREF, whatever the detector's delay.
