@@ -132,7 +132,7 @@ The first cut was read block by block and its benches were rerun. The repairs be
      - Whole-converter transients died with "Timestep too small" at switching events (the BIAS_OK snap with the reset release, zero-current trips). PSP103 has no voltage limiting and a diverged Newton iterate poisons every retry.
      - serious
      - A bench-side step governor (bench/governor.sp) ticks at 0.5 ns through every event of the converter, at 5 ns through the quiet parts of a pulse and the approach to the BIAS_OK snap and the pacer's end, and not at all between events. Each approach is recorded in the design notes.
-     - Every converter bench and the wake deck at every corner and sample in the clean-clone CI run of 13eab87, dvfs at ss_cold with 300 uA in 2,494 s. At tt every converter bench and the wake deck also finished with tmax 49 and 91 ns, 0.7 and 1.3 times its 70 ns, with the repaired zero-current comparator (scratch runs of 2026-12-23, design notes); powerdown did so once its trigger's own edges had governor windows.
+     - Every converter bench and the wake deck at every corner and sample in the clean-clone CI runs of 13eab87 and cf965f9, dvfs at ss_cold with 300 uA in 2,494 and 2,302 s. At tt every converter bench and the wake deck also finished with tmax 49 and 91 ns, 0.7 and 1.3 times its 70 ns, with the repaired zero-current comparator (scratch runs of 2026-12-23, design notes); powerdown did so once its trigger's own edges had governor windows.
    * - L2
      - Converter decks called ``tran 5n ...`` with no maximum step.
      - serious
@@ -152,7 +152,7 @@ The first cut was read block by block and its benches were rerun. The repairs be
      - The powerdown bench could pass with PD outside a pulse or with a pulse after PD, and its 10 uA sink drove VOUT to -0.5 V.
      - serious
      - ipd_na is printed only when PD rose inside a high-side pulse and no pulse followed, otherwise the run fails. PD is clocked by the first rising LX edge after the trigger is armed. The load stops at 0 V.
-     - powerdown at tt in the CI run of 13eab87: 3.18 nA; scratch runs at tmax 49, 70 and 91 ns: 3.177 nA, PD at 37.25 us inside a pulse, no pulse after it.
+     - powerdown at tt in the CI runs of 13eab87 and cf965f9: 3.18 nA; scratch runs at tmax 49, 70 and 91 ns: 3.177 nA, PD at 37.25 us inside a pulse, no pulse after it.
    * - L6
      - With DVS holding the arm latch, the one-shot ran as the pacing timer and its 96.5 uA comparator bias stood through the tracking window.
      - serious

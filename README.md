@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of 13eab87 (2026-12-23, schematic, figures under Results) finished every converter bench and the wake deck at every corner and mismatch sample, the dvfs run at ss_cold with 300 uA among them. It ended SIGNOFF FAIL, because dvfs_settle, which that commit had taken off the pending list, missed at 10 uA at tt and ss_cold; the row is back in signoff/pending with those figures, beside the rows of the model, the logic benches and the flow that are not built yet.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of cf965f9 (2026-12-23, schematic, figures under Results) finished every converter bench and the wake deck at every corner and mismatch sample, the dvfs run at ss_cold with 300 uA among them, and ended SIGNOFF OPEN (exit 0). dvfs_settle misses at 10 uA at tt and ss_cold and is in signoff/pending with those figures, beside the rows of the model, the logic benches and the flow that are not built yet.
 
 ## Block diagram
 
@@ -61,7 +61,7 @@ Every bench computes its code from this table (bench/code_table.sp). The control
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 13eab87 on 2026-12-23, which ran every row at its corners and samples.
+Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of cf965f9 on 2026-12-23, which ran every row at its corners and samples; the run of 13eab87 the same day printed the same figures.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -116,7 +116,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 13eab87 (8 cores, 2026-12-23, with two scratch runs sharing the machine for its first 17 minutes) took 73.3 minutes and ended SIGNOFF FAIL (exit 2), because dvfs_settle, missed at 10 uA, was not on that commit's pending list; the row is pending again. CPU times from its ngspice logs ('Total analysis time', schematic): load300 533 to 717 s, idle 882 s, powerdown 1,088 s, wake 508 s (ff_hot), 633 s (tt) and 833 s (ss_cold), droop converter runs 558 to 1,092 s, dvfs 1,481 to 2,494 s (ss_cold at 300 uA the longest). The clean-clone run of d44fd7a (2026-12-22) took 70.8 minutes, with load300 at 497 to 598 s, and its dvfs run at ss_cold with 300 uA stopped at the 50-minute limit.
+A whole `bash .ci/run` on a clean clone of cf965f9 (8 cores, 2026-12-23) took 68.1 minutes and ended SIGNOFF OPEN (exit 0). CPU times from its ngspice logs ('Total analysis time', schematic): load300 487 to 612 s, idle 782 s, powerdown 1,082 s, wake 408 s (ff_hot), 545 s (tt) and 720 s (ss_cold), droop converter runs 538 to 1,206 s, dvfs 1,393 to 2,302 s (ss_cold at 300 uA the longest). The run of 13eab87 the same day took 73.3 minutes with two scratch runs sharing the machine for its first 17 minutes, and ended SIGNOFF FAIL because that commit had taken dvfs_settle off the pending list.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 

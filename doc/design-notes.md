@@ -28,7 +28,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 | trtol 7 with the XSPICE governor (`option xtrtol=7`, in place of the trtol of 1 that ngspice sets when A devices are present; load300 at tt and dvfs at ss_cold with 300 uA, scratch runs of 2026-12-23) | both stopped with a step of 8.75e-20 s, load300 at 21.00 us at a level-shifter node and dvfs at 33.68 us in the wake after BIAS_OK. Not kept |
 | tmax 49 and 91 ns with the repaired zero-current comparator (idle, powerdown, wake, droop and dvfs at 300 uA, at tt; scratch runs of 2026-12-23) | idle 66.58 and 66.28 nA, wake 15.69 and 15.70 us, droop 51.21 and 51.20 mV, dvfs settle 4.30 us in both. powerdown passed at 49 ns (3.177 nA) and stopped at 91 ns at 34.0035 us with a step of 1.1e-19 s, inside the 10 ns arming edge of the bench's own PD trigger, which switches a buffer and the D input of its flop and had no governor window |
 | windows over the benches' own trigger edges: powerdown's arming edge at 34 us and its trigger's reset release at 1 us, droop's reset release at 1 us | powerdown at tt passed at tmax 49, 70 and 91 ns, 3.177 nA in all three with PD at 37.25 us; droop at tt gave 51.21, 51.21 and 51.20 mV |
-| the dvfs load switched on at READY, as in load300 (below) | dvfs at 300 uA and tt passed at tmax 49, 70 and 91 ns, settle 4.36 us in all three, 1,643 to 1,662 s of analysis with seven runs sharing the machine; at ss_cold and tmax 70 ns, 6.33 us in 2,105 s. In the clean-clone CI run of 13eab87 all six dvfs runs finished, ss_cold at 300 uA in 2,494 s, but the 10 uA runs at tt and ss_cold now overshot (below) |
+| the dvfs load switched on at READY, as in load300 (below) | dvfs at 300 uA and tt passed at tmax 49, 70 and 91 ns, settle 4.36 us in all three, 1,643 to 1,662 s of analysis with seven runs sharing the machine; at ss_cold and tmax 70 ns, 6.33 us in 2,105 s. In the clean-clone CI run of 13eab87 all six dvfs runs finished, ss_cold at 300 uA in 2,494 s, but the 10 uA runs at tt and ss_cold now overshot (below). dvfs at 10 uA and tt also finished at tmax 49 and 91 ns (1,629 and 1,607 s), with the same miss, settle_us 40 in both |
 | tmax 49 and 91 ns for load300 with the repaired comparator and the load enable that waits for the SoC supply (tt, VREF 0.8 V, scratch runs of 2026-12-23) | both passed, 707 and 691 s of analysis; efficiency 89.41 and 89.42%, regulation 0.092% in both |
 
 **Late zero-current trip in wake pulled VOUT down.** In the load300 run at VREF 1.0 V that passed the reset release, the half pulses of wake peak at about 20 mA and the low side should end after about 95 ns. The zero-current comparator's 60 ns blank plus its response ended the low side after 137 ns, so the inductor current reversed by about 9 mA every cycle, LX flew to 2.46 V through the high side's body diode, and VOUT fell from 0.99 V to 0.95 V in 2 us before the run stopped. A 15 ns blank (10 um MIM) let the first low-side phase end after 23 ns, before the comparator had settled, so the blank is now about 30 ns (14 um MIM). With it the block bench trips at 2.80 mA (tt), -0.07 mA (ss_cold) and 5.48 mA (ff_hot). The comparator's response of about 40 ns is still slow for half pulses, and no whole-circuit run has yet checked the 30 ns blank.
