@@ -97,11 +97,11 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## Scratch runs of 2026-12-22 (schematic)
 
-- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot came with the late zero-current trip; how the trip moved the last full pulse was not traced. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; the cause, found on 2026-12-23, is below. A scratch run of the CI deck with a progress log (alone on one core, the machine otherwise idle) spent about 110 s in the operating point, reached BIAS_OK and the wake at 30 to 35 us in 427 s, the step at 50 us after 568 s of transient, and then advanced about 1 us every 150 to 200 s through 57.9 us, where it was read at 1,684 s; at that pace the 40 us hold alone would take well over an hour. A trace of 2026-12-23 (below) showed that most of this stretch was the step's pulses, and that the hold runs at about 30 s a microsecond.
+- dvfs at 10 uA, with the comparator before its half-pulse repair: at tt the rail rose through 0.7126, 0.7576 and 0.7999 V at 52, 53 and 54 us and a last full pulse took it to 0.8163 V; at ff_hot (VIN 2.5 V, about 32 mV a full pulse) to 0.8243 V. A 10 uA load brings the rail down 10 mV in some 300 us, so settle_us was the whole 40 us hold at both corners, against 25 us; ss_cold settled in 4.86 us. With the repaired comparator the clean-clone CI run of d44fd7a settled five of the six dvfs runs in 3.42 to 5.91 us, the 10 uA runs among them, so the overshoot seemed to come with the late zero-current trip; the CI run of 13eab87 (below) showed that it returns with the repaired comparator when the rail stands elsewhere at the step. The sixth, ss_cold at 300 uA, did not finish within 50 minutes, where the same deck with the old comparator had taken 2,091 s; the cause, found on 2026-12-23, is below. A scratch run of the CI deck with a progress log (alone on one core, the machine otherwise idle) spent about 110 s in the operating point, reached BIAS_OK and the wake at 30 to 35 us in 427 s, the step at 50 us after 568 s of transient, and then advanced about 1 us every 150 to 200 s through 57.9 us, where it was read at 1,684 s; at that pace the 40 us hold alone would take well over an hour. A trace of 2026-12-23 (below) showed that most of this stretch was the step's pulses, and that the hold runs at about 30 s a microsecond.
 - The leakage bench had fallen behind the pulse path's pins (no pacer, a READY input that no longer exists) and stopped before simulating. With the pacer added and the pins mended it stopped at ss_cold at 0.98 us with "timestep too small", with tmax 14, 26 and 100 ns, while the supplies ramped through about 0.5 V; it passed at 20 ns only. Breakpoints every 0.5 ns from 0.4 to 1.6 us carried it at tmax 70, 100 and 140 ns (control 21.17, 21.17 and 21.16 nA). make leakage now gives a control current of 39.6 (tt), 21.2 (ss_cold) and 320.3 nA (ff_hot), the pacer 0.09, 0.01 and 1.51 nA.
 
 ## Scratch runs of 2026-12-23 (schematic)
 
 - dvfs at ss_cold with 300 uA, traced to 62 us with the repaired comparator (1,862 s of analysis, with seven other runs sharing the machine): 113 s in the operating point, where gmin and source stepping fail and ngspice falls back to its transient operating point; 108 s in the VDDL ramp; 425 s from 30 to 35 us for BIAS_OK at 33.1 us and a wake of four half pulses; 830 s for the eleven full pulses of the step from 50 to 55 us, some 3,200 steps and 75 s a pulse, of which about half fall in the 45 ns after each switch command and most of the rest while the one-shot ramp is within 60 mV of its threshold and while LX is above -3 mV; then about 30 s a microsecond through the hold, some 800 steps a paced comparison. The slow stretch read in the progress log of 2026-12-22 was the step's pulses, not the hold, so the whole run needs some 2,700 s on a full machine, and the clean-clone CI run of d44fd7a, which started it 21 minutes in with the machine full, stopped it at its 50-minute limit.
 - In that trace the dvfs deck's load was on from time zero, so the rail ran from its held 0.594 V down to 0.573 V before BIAS_OK, and wake needed four half pulses to bring it to 0.606 V. The load now waits for the SoC supply and READY, as in load300, so wake starts from the held value. With it the same run at ss_cold finished in 2,105 s with seven runs sharing the machine, settle 6.33 us. Listing dvfs first in the sign-off configuration did not make signoff start its runs first (clean-clone CI run of 13eab87, which started droop, idle, load300 and powerdown first), so that order was dropped.
-- dvfs at 10 uA missed in the clean-clone CI run of 13eab87, the first with the load switched on at READY. At tt the step's full pulses raised the rail about 25 mV every 0.5 us (0.7683, 0.7924 V at 54.0 and 54.5 us), and the last, fired at 0.7924 V, took it to 0.8148 V and then 0.8174 V, 17.4 mV above VREF; a 10 uA load brings it down 0.7 mV in the 40 us hold, so settle_us printed the whole hold. At ss_cold the rail peaked at 0.8108 V and came within 10 mV after 37.04 us. The 300 uA runs settled in 4.36 (tt), 6.33 (ss_cold) and 3.34 us (ff_hot), and ff_hot at 10 uA in 3.42 us. While DVS is high the full code follows the detector, whose delay (0.83 us at tt, ctdet_block) spans more than one full pulse, so nothing stops a full pulse fired within 25 mV of VREF; where the last one lands depends on where the rail stands when the step comes, and the CI run of d44fd7a, whose load was on from time zero, had settled the same two runs in 3.61 and 4.79 us. dvfs_settle is pending with these figures; a repair has to end the full code before the rail comes within one full pulse of VREF, whatever the detector's delay.
+- dvfs at 10 uA missed in the clean-clone CI run of 13eab87, the first with the load switched on at READY. At tt the step's full pulses raised the rail about 25 mV every 0.5 us (0.7683, 0.7924 V at 54.0 and 54.5 us), and the last, after 0.7924 V at 54.5 us, took it to 0.8148 V at 55 us and then 0.8174 V, 17.4 mV above VREF; a 10 uA load brings it down 0.7 mV in the 40 us hold, so settle_us printed the whole hold. At ss_cold the rail peaked at 0.8108 V and came within 10 mV after 37.04 us. The 300 uA runs settled in 4.36 (tt), 6.33 (ss_cold) and 3.34 us (ff_hot), and ff_hot at 10 uA in 3.42 us. While DVS is high the full code follows the detector, whose delay (0.83 us at tt, ctdet_block) spans more than one full pulse, so nothing stops a full pulse fired within 25 mV of VREF; where the last one lands depends on where the rail stands when the step comes, and the CI run of d44fd7a, whose load was on from time zero, had settled the same two runs in 3.61 and 4.79 us. dvfs_settle is pending with these figures; a repair has to end the full code before the rail comes within one full pulse of VREF, whatever the detector's delay.
