@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all mc test typical signoff leakage zcd-lv wake clean
+.PHONY: all mc test typical signoff leakage zcd-lv wake crossings droop-samples dvfs-heavy bursts clean
 
 all: build/mc/mc_cosim.vvp build/mc/mc_gates.sp
 
@@ -41,6 +41,23 @@ zcd-lv:
 
 wake: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) wake --corner $$corner || exit 1; done
+
+# runs outside CI, recorded in doc/crossings.md
+CROSSINGS := ss_hot_hivin ff_hot_lowvin ss_fastrc ff_slowrc
+CROSSING_BENCHES := bias_start ctdet_block sa_comp_block sa_offset oneshot_block zcd_block pacer_block lvshift_block stage_block apg_block
+
+crossings: all
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+droop-samples: all
+	signoff sim $(CONFIG) droop --corner tt --samples 10
+
+dvfs-heavy: all
+	signoff sim $(CONFIG) dvfs_heavy --corner tt --at iload=10m --at vin=1.5
+
+bursts: all
+	signoff sim $(CONFIG) bursts --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,46 +1,20 @@
 load300: efficiency, regulation and ripple at a 300 uA load
-.include cir/huaca_rail.sp
-.include bench/board.sp
-.include bench/soc_pins.sp
 .include bench/mc_cosim.sp
-.include bench/code_table.sp
-.include bench/trim.sp
 .param clk_delay = 2u
+.param supply_ramp = 0
+.param t_release = 0.2u
+* rail a little above the reference, so the wake comparison fires no pulse
+.param rail_start = {vref + 0.002}
+.include bench/converter.sp
 
-* VDDL ramps from zero with PD low, reference, board
-vvin vinsrc 0 {vin}
-vvddl vddlsrc 0 pwl(0 0 10u {vdd})
+* reference, PD released after the operating point, DVS low
 vvref vrefsrc 0 {vref}
-vsoc vsoc 0 pwl(0 0 10u {vdd})
-xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
-
-* pins
-vclk clksrc 0 pulse(0 {vdd} {clk_delay} 3n 3n {0.5/32768} {1/32768})
-vpd pdsrc 0 0
+vpd pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
-xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtrim3 gtrim2 gtrim1 gtrim0 soc_pins
-+ b5={ton_b5} b4={ton_b4} b3={ton_b3} b2={ton_b2} b1={ton_b1} b0={ton_b0}
-+ g3={trim_b3} g2={trim_b2} g1={trim_b1} g0={trim_b0}
+vgbench gbench 0 0
 
-* load sink, switched on by the SoC once its supply is up and READY is seen, with a 100 ns edge
-bloadon loadon 0 v = (v(vsoc) > {0.5*vdd} && v(ready) > 0.5*v(vsoc)) ? 1 : 0
-rloadon loadon loadctl 1k
-cloadon loadctl 0 100p
-vload vout load 0
+* 300 uA sink once READY is seen
 bload load 0 i = 300u*v(loadctl)
-
-xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
-+ gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
-
-* step governor, no bench event of its own
-.include bench/governor.sp
-vgevt gevt 0 0
-
-* rail started a few half pulses below the reference, so wake brackets the trip point
-* rail held at its start value through the first microsecond, so the start does not depend on
-* the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
-* and drops it); the hold then lets go
-bhold vout 0 i = (time < 1u) ? (v(vout) + {0.008 - vref}) : 0
 
 .control
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)

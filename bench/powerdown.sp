@@ -1,31 +1,20 @@
 powerdown: PD rises inside a high-side pulse of a 5 mA burst, then DVS toggles
-.include cir/huaca_rail.sp
-.include bench/board.sp
-.include bench/soc_pins.sp
 .include build/mc/mc_gates.sp
-.include bench/code_table.sp
-.include bench/trim.sp
 .param vref = 0.8
 .param clk_delay = 2u
+.param supply_ramp = 0
+.param t_release = 0.2u
+.param rail_start = {vref + 0.002}
+.include bench/converter.sp
 
-* supplies, reference, board
-vvin vinsrc 0 {vin}
-vvddl vddlsrc 0 pwl(0 0 10u {vdd})
 vvref vrefsrc 0 {vref}
-vsoc vsoc 0 pwl(0 0 10u {vdd})
-xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
-
-* pins; PD comes from the trigger below, DVS pulses after it
-vclk clksrc 0 pulse(0 {vdd} {clk_delay} 3n 3n {0.5/32768} {1/32768})
 vdvs dvssrc 0 pulse(0 {vdd} 100u 3n 3n 10u 20u)
-xsoc vsoc 0 clksrc pdsrc dvssrc clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0 gtrim3 gtrim2 gtrim1 gtrim0 soc_pins
-+ b5={ton_b5} b4={ton_b4} b3={ton_b3} b2={ton_b2} b1={ton_b1} b0={ton_b0}
-+ g3={trim_b3} g2={trim_b2} g1={trim_b1} g0={trim_b0}
 
-* PD trigger, SoC side: once armed at 34 us, the next rising LX edge clocks a flop
-* through a 60 ns delay, so PD rises inside that high-side pulse. The trigger cells sit on a
-* supply that is up from the start, so none of them switches during the VDDL ramp.
+* PD, SoC side: high until the release, then from a trigger that, once armed at 34 us, clocks a
+* flop on the next rising LX edge through a 60 ns delay, so PD rises inside that high-side pulse
 vtrg vtrg 0 {vdd}
+vpdrel pdrel 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 3n} 0)
+xpdor pdsrc pdrel pdff vtrg 0 sg13g2_or2_1
 blxhigh lxhigh 0 v = v(vtrg)*0.5*(1 + tanh((v(lx) - 0.5*(v(vout) + v(vin)))/0.02))
 xlxbuf lxedge lxhigh vtrg 0 sg13g2_buf_1
 rdelay lxedge trigrc 20k
@@ -33,28 +22,18 @@ cdelay trigrc 0 3p
 xtrigb trigd trigrc vtrg 0 sg13g2_buf_1
 varm armsrc 0 pwl(0 0 34u 0 34.01u {vdd})
 xarm armed armsrc vtrg 0 sg13g2_buf_1
-xpdff pdsrc pdsrcn trigd armed resetb vtrg 0 sg13g2_dfrbp_1
+xpdff pdff pdffn trigd armed resetb vtrg 0 sg13g2_dfrbp_1
 vresetb resetb 0 pwl(0 0 1u 0 1.01u {vdd})
 
 * load: 10 uA, a 5 mA burst from 30 to 40 us with 100 ns edges, stopping at 0 V
 vburst burst 0 pwl(0 0 30u 0 30.1u 1 40u 1 40.1u 0)
-vload vout load 0
 bload load 0 i = (10u + 5m*v(burst))*min(1, max(0, v(load)/50m))
 
-xdut vin vddl 0 lx vout vref clk32k pd dvs ton5 ton4 ton3 ton2 ton1 ton0
-+ gtrim3 gtrim2 gtrim1 gtrim0 ready mode1 mode0 huaca_rail
-
-* step governor; PD itself follows a governed pulse; the DVS edges, the trigger's reset release
-* and its arming edge get windows, as each switches cells of the trigger
-.include bench/governor.sp
+* governor windows over the DVS edges, the trigger's reset release and its arming edge, as each
+* switches cells of the trigger; PD itself follows a governed pulse
 vgevtd gevtd 0 pulse(0 1 {100u - 2n} 0.1n 0.1n 100n 10u)
 vgevta gevta 0 pwl(0 0 0.998u 0 0.9981u 1 1.05u 1 1.0501u 0 33.998u 0 33.9981u 1 34.05u 1 34.0501u 0)
-bgevt gevt 0 v = max(v(gevtd), v(gevta))
-
-* rail held at its start value through the first microsecond, so the start does not depend on
-* the operating point keeping an initial condition (at ss_cold it falls back to gmin stepping
-* and drops it); the hold then lets go
-bhold vout 0 i = (time < 1u) ? (v(vout) + {0.003 - vref}) : 0
+bgbench gbench 0 v = max(v(gevtd), v(gevta))
 
 .control
 save i(vvin) i(vvddl) v(pd) v(vsoc) v(xdut.hson) v(vout)
@@ -63,8 +42,8 @@ tran 10n 200u 0 70n
 rusage time
 meas tran vdd_run find v(vsoc) at=20u
 let half = vdd_run/2
-meas tran tpd when v(pd)=$&half rise=1
-meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1
+meas tran tpd when v(pd)=$&half rise=1 from=1u
+meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1 from=1u
 let tafter = tpd + 300e-9
 let tfrom = tpd + 50e-6
 let tto = tpd + 150e-6

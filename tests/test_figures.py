@@ -257,3 +257,192 @@ def test_command_exits_nonzero_on_garbled_output():
     )
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def dvfs_waves(pulses, step_time=10e-6, hold=40e-6, vref=0.8, iload=10e-6, ivddl_hold=2e-6, end_offset=0.0):
+    """A reference step from 0.6 V: each pulse is (start, high-side width, rail rise), with a comparison after it."""
+    cap = 470e-9
+    time = np.arange(0, step_time + hold + 2e-6, 5e-9)
+    vout = np.full_like(time, 0.6)
+    for start, width, rise in pulses:
+        ramp = np.clip((time - start - width) / 200e-9, 0, 1)
+        vout = vout + rise * ramp
+    vout = vout - iload / cap * np.clip(time - step_time, 0, None)
+    vout = vout + np.where(time > step_time + hold - 1e-6, end_offset, 0.0)
+    hson = np.zeros_like(time)
+    cmpclk = np.zeros_like(time)
+    for start, width, rise in pulses:
+        hson[(time >= start) & (time < start + width)] = 1.2
+        cmpclk[(time >= start - 30e-9) & (time < start - 10e-9)] = 1.2
+        cmpclk[(time >= start + width + 300e-9) & (time < start + width + 320e-9)] = 1.2
+    dvs = np.where((time >= step_time) & (time < step_time + hold), 1.2, 0.0)
+    reference = np.where(time >= step_time + 50e-9, vref, 0.6)
+    ivddl = np.where(time > step_time, -ivddl_hold, -0.1e-6)
+    return {
+        "time": time, "vout": vout, "vref": reference, "dvs": dvs,
+        "vin": np.full_like(time, 1.8), "ivin": np.full_like(time, -20e-6),
+        "vddl": np.full_like(time, 1.2), "ivddl": ivddl,
+        "ready": np.full_like(time, 1.2), "mode1": np.zeros_like(time), "mode0": np.full_like(time, 1.2),
+        "biasok": np.full_like(time, 1.2), "arm": np.zeros_like(time),
+        "hson": hson, "cmpclk": cmpclk,
+    }
+
+
+def step_pulses(fine_rises, full=8, full_rise=0.024, start=10.5e-6):
+    """Full pulses of 200 ns every 0.5 us up to 0.792 V, then fine pulses of 50 ns with the given rises."""
+    pulses, t = [], start
+    for _ in range(full):
+        pulses.append((t, 200e-9, full_rise))
+        t += 0.5e-6
+    for rise in fine_rises:
+        pulses.append((t, 50e-9, rise))
+        t += 0.4e-6
+    return pulses
+
+
+def test_dvfs_pulse_figures():
+    waves = dvfs_waves(step_pulses([0.0030, 0.0025, 0.0020]))
+    result = figures.dvfs(waves)
+    assert result["full_pulses"] == 8
+    assert result["fine_pulses"] == 3
+    assert result["fine_mv"] == pytest.approx(3.0, abs=0.05)
+    assert result["step_pulses"] + result["hold_pulses"] == 11
+    assert result["itrack_ua"] == pytest.approx(2.0, rel=0.01)
+    assert result["settle_us"] < 6.0
+
+
+@pytest.mark.parametrize("rises", [[0.0015, 0.0040, 0.0030], [0.0040, 0.0015, 0.0030], [0.0030, 0.0015, 0.0040]])
+def test_dvfs_largest_fine_pulse_in_any_order(rises):
+    result = figures.dvfs(dvfs_waves(step_pulses(rises, full_rise=0.0235)))
+    assert result["fine_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_dvfs_tracking_current_scales():
+    low = figures.dvfs(dvfs_waves(step_pulses([0.003]), ivddl_hold=1e-6))["itrack_ua"]
+    high = figures.dvfs(dvfs_waves(step_pulses([0.003]), ivddl_hold=2e-6))["itrack_ua"]
+    assert high == pytest.approx(2 * low, rel=0.01)
+
+
+def test_dvfs_rail_high_through_the_hold_fails():
+    # the last full pulse lands 17 mV above the reference and the light load never brings it back
+    pulses = step_pulses([], full=9, full_rise=0.0241)
+    waves = dvfs_waves(pulses)
+    assert np.max(waves["vout"]) == pytest.approx(0.817, abs=0.001)
+    with pytest.raises(figures.FigureError, match="outside the band"):
+        figures.dvfs(waves)
+
+
+def test_dvfs_rail_low_as_the_window_closes_fails():
+    waves = dvfs_waves(step_pulses([0.003, 0.0025]), end_offset=-0.015)
+    with pytest.raises(figures.FigureError, match="outside the band"):
+        figures.dvfs(waves)
+
+
+def test_dvfs_short_hold_after_settling_fails():
+    waves = dvfs_waves(step_pulses([0.003, 0.0025]), hold=20e-6)
+    with pytest.raises(figures.FigureError, match="less than 30 us"):
+        figures.dvfs(waves)
+
+
+def detector_paced_waves():
+    """The pfm loop with the detector arming bursts inside the window, as at 1 mA."""
+    waves = pfm_waves()
+    ready, begin, end = figures.ready_window(waves, 3)
+    inside = (waves["time"] > begin + 0.3 * PERIOD) & (waves["time"] < begin + 0.35 * PERIOD)
+    waves["arm"] = np.where(inside, 1.2, 0.0)
+    return waves
+
+
+def test_load300_fails_when_the_detector_paces_the_rail():
+    with pytest.raises(figures.FigureError, match="arm latch was set inside the window"):
+        figures.load300(detector_paced_waves())
+
+
+def test_load300_arm_before_the_window_is_allowed():
+    waves = pfm_waves()
+    waves["arm"] = np.where(waves["time"] < 2e-6 + 39 * PERIOD, 1.2, 0.0)
+    assert figures.load300(waves)["eff_pct"] > 0
+
+
+def test_dvfs_heavy_mean_and_extremes():
+    # full pulses of the step, then a hold whose rail saws 10 mV below the reference with full and fine pulses
+    pulses = step_pulses([0.003], full=8, full_rise=0.024)
+    waves = dvfs_waves(pulses, iload=0)
+    hold = (waves["time"] > 19e-6) & (waves["time"] <= 50e-6)
+    waves["vout"] = np.where(hold, 0.79 + 0.004 * np.sin(2e6 * np.pi * waves["time"]), waves["vout"])
+    for start in (25e-6, 30e-6, 35e-6):
+        waves["hson"][(waves["time"] >= start) & (waves["time"] < start + 200e-9)] = 1.2
+        waves["hson"][(waves["time"] >= start + 1e-6) & (waves["time"] < start + 1.05e-6)] = 1.2
+    result = figures.dvfs_heavy(waves)
+    assert result["hold_mean_err_pct"] == pytest.approx(-1.25, abs=0.05)
+    assert result["hold_min_mv"] == pytest.approx(-14.0, abs=0.2)
+    assert result["hold_max_mv"] == pytest.approx(-6.0, abs=0.2)
+    assert result["hold_full_pulses"] == 3
+    assert result["hold_pulses"] == 6
+
+
+def test_dvfs_heavy_sign_of_the_mean():
+    pulses = step_pulses([0.003], full=8, full_rise=0.024)
+    high, low = dvfs_waves(pulses, iload=0), dvfs_waves(pulses, iload=0)
+    hold = (high["time"] > 20e-6) & (high["time"] <= 50e-6)
+    high["vout"] = np.where(hold, 0.81, high["vout"])
+    low["vout"] = np.where(hold, 0.79, low["vout"])
+    assert figures.dvfs_heavy(high)["hold_mean_err_pct"] == pytest.approx(1.25, abs=0.05)
+    assert figures.dvfs_heavy(low)["hold_mean_err_pct"] == pytest.approx(-1.25, abs=0.05)
+
+
+def burst_waves(extra_start=None, runt=None):
+    """Bursts of three pulses every 10 us, each comparison started by the low side's turn-off; CLK32K edges
+    at 10.7 us (inside a burst) and at 17 us (idle), the latter starting a comparison of its own."""
+    time = np.arange(0, 40e-6, 0.25e-9)
+    zero = np.zeros_like(time)
+    busy, lson, cmpclk, clk = zero.copy(), zero.copy(), zero.copy(), zero.copy()
+
+    def high(signal, start, width):
+        signal[(time >= start) & (time < start + width)] = 1.2
+
+    for burst in (10e-6, 20e-6, 30e-6):
+        high(cmpclk, burst, 5e-9)
+        for k in range(3):
+            pulse = burst + 10e-9 + k * 500e-9
+            high(busy, pulse, 450e-9)
+            high(lson, pulse + 200e-9, 250e-9)
+            high(cmpclk, pulse + 455e-9, 5e-9)
+    for edge in (10.7e-6, 17e-6):
+        high(clk, edge, 3e-6)
+    high(cmpclk, 17e-6 + 3e-9, 5e-9)
+    if extra_start is not None:
+        high(cmpclk, extra_start, 5e-9)
+    if runt is not None:
+        start, width, peak = runt
+        cmpclk[(time >= start) & (time < start + width)] = peak
+    return {
+        "time": time, "vout": np.full_like(time, 0.796), "vddl": np.full_like(time, 1.2), "clk": clk,
+        "vref": np.full_like(time, 0.8), "ready": np.where(time > 5e-6, 1.2, 0.0), "busy": busy,
+        "compare": zero.copy(), "cmpclk": cmpclk, "lson": lson, "paceend": zero.copy(), "arm": zero.copy(),
+    }
+
+
+def test_bursts_clean_run():
+    result = figures.bursts(burst_waves())
+    assert result["clock_edges"] == 2
+    assert result["edges_in_burst"] == 1
+    assert result["burst_starts"] == 0
+    assert result["runts"] == 0
+    assert result["mean_err_pct"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_bursts_counts_a_start_from_an_edge_inside_a_burst():
+    assert figures.bursts(burst_waves(extra_start=10.7e-6 + 4e-9))["burst_starts"] == 1
+
+
+@pytest.mark.parametrize("runt", [(25e-6, 0.5e-9, 1.2), (25e-6, 5e-9, 0.6)])
+def test_bursts_counts_runts(runt):
+    assert figures.bursts(burst_waves(runt=runt))["runts"] == 1
+
+
+def test_bursts_without_ready_fails():
+    waves = burst_waves()
+    waves["ready"] = np.zeros_like(waves["time"])
+    with pytest.raises(figures.FigureError):
+        figures.bursts(waves)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-USAGE = "usage: figures.py load300|dvfs [FILE], FILE written by wrdata with wr_singlescale and wr_vecnames (default $SIGNOFF_DIR/waves.txt)"
+USAGE = "usage: figures.py load300|dvfs|dvfs_heavy|bursts [FILE], FILE written by wrdata with wr_singlescale and wr_vecnames (default $SIGNOFF_DIR/waves.txt)"
 COUT = 470e-9
 STATE_LEAD = 100e-9
 
@@ -126,10 +126,19 @@ def held_level(waves, begin, end, window_begin):
     return 0.5 * (low + high), high - low, float(np.mean(steps)), fall
 
 
+def check_unarmed(waves, begin, end):
+    time = column(waves, "time")
+    half = 0.5 * np.max(column(waves, "vddl"))
+    inside = (time >= begin) & (time <= end)
+    if np.any(column(waves, "arm")[inside] > half):
+        raise FigureError("the arm latch was set inside the window, so the detector paced the rail and the clock-paced regulation figure does not hold")
+
+
 def load300(waves, periods=3):
     time = column(waves, "time")
     ready, begin, end = ready_window(waves, periods)
     check_state(waves, begin - STATE_LEAD)
+    check_unarmed(waves, begin, end)
 
     vout = column(waves, "vout")
     vcap = column(waves, "vcap")
@@ -179,7 +188,30 @@ def settle_time(time, vout, step_time, target, band, end):
     return time[np.nonzero(outside)[0][-1]] - step_time
 
 
-def dvfs(waves):
+def pulse_rises(waves, begin, end):
+    """Start, high-side width and rail rise of each pulse fired in [begin, end]."""
+    time = column(waves, "time")
+    vout = column(waves, "vout")
+    half = 0.5 * np.max(column(waves, "vddl"))
+    hson = column(waves, "hson")
+    starts = rising_edges(time, hson, half)
+    ends = rising_edges(time, -hson, -half)
+    clocks = rising_edges(time, column(waves, "cmpclk"), half)
+    pulses = []
+    for start in starts[(starts >= begin) & (starts <= end)]:
+        after = ends[ends > start]
+        if len(after) == 0:
+            raise FigureError(f"the pulse at {start:g} s never ends")
+        # the rail peaks as the low side ends, before the comparison that follows
+        following = clocks[clocks > after[0]]
+        until = following[0] if len(following) else time[-1]
+        span = (time >= start) & (time <= until)
+        rise = np.max(vout[span]) - level_at(time, vout, start)
+        pulses.append((start, after[0] - start, rise))
+    return pulses
+
+
+def dvfs(waves, band=10e-3, after=30e-6):
     time = column(waves, "time")
     half = 0.5 * np.max(column(waves, "vddl"))
     reference = column(waves, "vref")
@@ -194,15 +226,127 @@ def dvfs(waves):
     falls = falls[falls > step_time]
     if len(falls) == 0:
         raise FigureError("DVS did not fall before the run ended")
+    close = falls[0]
     check_state(waves, step_time - 50e-9)
 
-    settle = settle_time(time, column(waves, "vout"), step_time, np.max(reference), 10e-3, falls[0])
+    vout = column(waves, "vout")
+    target = np.max(reference)
+    settle = settle_time(time, vout, step_time, target, band, close)
+    closing = level_at(time, vout, close)
+    if abs(closing - target) > band:
+        raise FigureError(f"the rail is {1e3 * (closing - target):.2f} mV from the reference as DVS falls, outside the band")
+    if close - step_time - settle < after:
+        raise FigureError(f"DVS fell {1e6 * (close - step_time - settle):.2f} us after the rail settled, less than {1e6 * after:g} us")
+
     supply = -(column(waves, "ivin") + column(waves, "ivddl"))
-    mean_supply = integrate(time, supply, step_time, falls[0]) / (falls[0] - step_time)
-    return {"settle_us": 1e6 * settle, "idvs_ua": 1e6 * mean_supply, "hold_us": 1e6 * (falls[0] - step_time)}
+    mean_supply = integrate(time, supply, step_time, close) / (close - step_time)
+    settled = step_time + settle
+    tracking = -integrate(time, column(waves, "ivddl"), settled, close) / (close - settled)
+
+    pulses = pulse_rises(waves, step_time, close)
+    figures = {
+        "settle_us": 1e6 * settle,
+        "idvs_ua": 1e6 * mean_supply,
+        "itrack_ua": 1e6 * tracking,
+        "hold_us": 1e6 * (close - step_time),
+        "step_pulses": sum(1 for start, _, _ in pulses if start <= settled),
+        "hold_pulses": sum(1 for start, _, _ in pulses if start > settled),
+    }
+    if pulses:
+        widest = max(width for _, width, _ in pulses)
+        fine = [rise for _, width, rise in pulses if width < 0.75 * widest]
+        figures["full_pulses"] = len(pulses) - len(fine)
+        figures["fine_pulses"] = len(fine)
+        if fine:
+            figures["fine_mv"] = 1e3 * max(fine)
+    return figures
 
 
-BENCHES = {"load300": load300, "dvfs": dvfs}
+def dvfs_heavy(waves, settle_allowance=10e-6):
+    """A held DVS at a load above the band's limit: the rail's mean and extremes over the hold."""
+    time = column(waves, "time")
+    half = 0.5 * np.max(column(waves, "vddl"))
+    dvs = column(waves, "dvs")
+    rises = rising_edges(time, dvs, half)
+    falls = rising_edges(time, -dvs, -half)
+    if len(rises) == 0:
+        raise FigureError("DVS never rose")
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise FigureError("DVS did not fall before the run ended")
+    begin, end = rises[0] + settle_allowance, falls[0]
+    if end <= begin:
+        raise FigureError("the hold is shorter than the step's allowance")
+    check_state(waves, rises[0] - 50e-9)
+    vout = column(waves, "vout")
+    target = level_at(time, column(waves, "vref"), end)
+    inside = (time >= begin) & (time <= end)
+    mean = integrate(time, vout, begin, end) / (end - begin)
+    # the step's own pulses set the full width
+    pulses = pulse_rises(waves, rises[0], end)
+    if not pulses:
+        raise FigureError("no pulse fired while DVS was high")
+    widest = max(width for _, width, _ in pulses)
+    held = [width for start, width, _ in pulses if start >= begin]
+    return {
+        "hold_mean_err_pct": 100.0 * (mean - target) / target,
+        "hold_min_mv": 1e3 * (np.min(vout[inside]) - target),
+        "hold_max_mv": 1e3 * (np.max(vout[inside]) - target),
+        "hold_pulses": len(held),
+        "hold_full_pulses": sum(1 for width in held if width >= 0.75 * widest),
+    }
+
+
+def high_pulses(time, signal, threshold):
+    """Start, width and peak of each excursion above threshold."""
+    above = signal > threshold
+    starts = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    ends = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    ends = ends[ends > starts[0]] if len(starts) else ends
+    return [(time[a], time[b] - time[a], np.max(signal[a:b])) for a, b in zip(starts, ends)]
+
+
+def bursts(waves, lead=20e-9, shortest=1e-9):
+    """Clock edges that land inside a burst must start nothing, and the comparator clock carries no runt."""
+    time = column(waves, "time")
+    vddl = np.max(column(waves, "vddl"))
+    half = 0.5 * vddl
+    ready = rising_edges(time, column(waves, "ready"), half)
+    if len(ready) == 0:
+        raise FigureError("READY never rose")
+    begin, end = ready[0], time[-1]
+    busy = column(waves, "busy")
+    compare = column(waves, "compare")
+    clocks = rising_edges(time, column(waves, "clk"), half)
+    clocks = clocks[(clocks > begin) & (clocks < end - lead)]
+    starts = rising_edges(time, column(waves, "cmpclk"), half)
+    causes = np.concatenate([rising_edges(time, -column(waves, "lson"), -half),
+                             rising_edges(time, column(waves, "paceend"), half),
+                             rising_edges(time, column(waves, "arm"), half)])
+    inside, started = 0, 0
+    for edge in clocks:
+        if level_at(time, busy, edge) > half or level_at(time, compare, edge) > half:
+            inside += 1
+            follows = starts[(starts > edge) & (starts < edge + lead)]
+            if any(not np.any((causes <= start) & (causes > start - lead)) for start in follows):
+                started += 1
+    runts = sum(1 for start, width, peak in high_pulses(time, column(waves, "cmpclk"), 0.1 * vddl)
+                if start > begin and (width < shortest or peak < 0.9 * vddl))
+    vout = column(waves, "vout")
+    target = level_at(time, column(waves, "vref"), end)
+    mean = integrate(time, vout, begin + 10e-6, end) / (end - begin - 10e-6)
+    return {
+        "clock_edges": len(clocks),
+        "edges_in_burst": inside,
+        "burst_starts": started,
+        "runts": runts,
+        "comparisons": int(np.sum((starts > begin) & (starts < end))),
+        "mean_err_pct": 100.0 * (mean - target) / target,
+        "min_mv": 1e3 * (np.min(vout[time > begin + 10e-6]) - target),
+    }
+
+
+BENCHES = {"load300": load300, "dvfs": dvfs, "dvfs_heavy": dvfs_heavy, "bursts": bursts}
 
 
 def main(argv):
