@@ -81,12 +81,39 @@ Failures met while building the first cut, each with its cause and the fix or th
 - A weak sense PMOS gave 5.4 ns of dead time at ss_cold. A 1:8 skew with a 1/0.45 um PMOS gives 3.6 ns.
 - An rppd RC meant to flatten the dead time over corners added more at ss than at ff. It was removed and the tapers upsized.
 - The stage bench's .ic on the output capacitor was lost when the operating point fell back to gmin stepping, so the peak current read 75 mA. The capacitors start charged with ic= and uic.
+- The level shifter's reset stack fights the set pull-down while IN is high, and it is kept. Its PMOS see VIN minus VDDL, which is 0.9 V at VIN 1.5 V with VDDL at 0.6 V, where the reset must pull OUT low, and 1.42 V at VIN 2.5 V with VDDL at 1.08 V, where it should be off, so no gate on VDDL can tell the two apart. A detector referred to VSS would need a standing pull-up in the VIN domain, which costs more than the fight. The fight only lasts while the switch is on. A pulse of the code table's peak current Ipk carries Ipk x (Ton + Tlow) / 2, with Tlow the low-side phase, so at a 10 uA load the two shifters are on for 2 x 10 uA / Ipk of the time, 5.7e-4 at VIN 1.5 V (35 mA), 4.8e-4 at 1.8 V (41.6 mA) and 3.5e-4 at 2.5 V (57 mA). Figures from `signoff sim signoff/huaca_rail.toml lvshift_block` and `signoff sim bench/crossings.toml lvshift_block` at each corner, 2026-12-23, schematic, with the averages for both shifters at 10 uA computed from them:
+
+| corner | VIN, V | rise_ns | fall_ns | ivin_high_na | ivin_low_na | reset_us | out_vddl_low_v | average with IN high, nA | average with IN low, nA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 1.18 | 0.51 | 0.310 | 0.0004 | 1.18 | 0.000 | 0.0001 | 0.0007 |
+| ss_cold | 1.5 | 1.96 | 0.83 | 0.055 | 0.054 | 0.70 | 0.000 | 0.0000 | 0.107 |
+| ff_hot | 2.5 | 0.73 | 0.35 | 56.9 | 0.046 | 1.16 | 0.000 | 0.020 | 0.092 |
+| ss_hot_hivin | 2.5 | 1.15 | 0.83 | 77.5 | 0.002 | 0.15 | 0.000 | 0.027 | 0.005 |
+| ff_hot_lowvin | 1.5 | 1.55 | 0.60 | 0.102 | 0.031 | 1.38 | 0.000 | 0.0001 | 0.061 |
+| ss_fastrc | 1.5 | 1.96 | 0.83 | 0.055 | 0.054 | 0.70 | 0.000 | 0.0000 | 0.107 |
+| ff_slowrc | 2.5 | 0.73 | 0.35 | 56.9 | 0.046 | 1.16 | 0.000 | 0.020 | 0.092 |
+
+  The fight adds at most 0.027 nA to the quiescent current, less than the shifters draw with IN low. The bench drives IN through a cell on VDDL into the low-side driver, whose input is the larger of the two drivers'. reset_us runs from VDDL falling through 0.6 V to OUT at half VIN, with OUT high before and IN pulled low once VDDL is at 0.5 V, and out_vddl_low_v is OUT 15 us later. Without the stack OUT stayed at 2.5 V at ff_slowrc (scratch run of the same deck, 2026-12-23, schematic).
 
 ## Pulse path and controller
 
 - The port WAKE and an internal net wake of the pulse path were one node, because SPICE ignores case, so a buffer drove its own input. At ff_hot READY rose before any decision and wake pulses took the full code. The internal nets are wakelatch and wakelatchn.
 - The pacer gates END with RUN, so RUN falling on END itself left an END of about 0.1 ns that the request flop missed, and RUN and END then rang every 27 ns. A latch now holds RUN until the flop has taken END and lets it rise again only once END is low. RUN is then low for one comparison only, 5.5 to 7.5 ns (apg_block), and the period that follows is 1 to 1.6% short because the pacer's ramp is not fully reset.
 - The wake latch clears on the same decision that starts the pacer when the arm latch is held, which cut the pacer start short. A latch (armed) now holds the arm state from the start of a comparison to the end of its decision.
+- The pacer's threshold stage tripped where the ramp came within about one PMOS threshold of VDDL, so its period followed the process as well as the RC, 0.727 us at tt, 0.54 us at ss_fastrc and 1.02 us at ff_slowrc (pacer_block, schematic), a spread of 1.88. Its first stage also fell from VDDL over 110 to 480 ns of every period, all of it under the step governor's coarse ticks. The stage now trips where the ramp stands one NMOS threshold above lift, a node held one NMOS threshold below VDDL by a follower and pulled down by a starved device on the ramp, so the two thresholds cancel and the trip stays near 0.78 VDDL. The spread left is that of the rppd and the MIM, 1.43. The ramp is 3.9 mm of rppd (2.0 Mohm at tt, whose own 0.37 pF to the substrate is part of the timing) on a 12 x 12 um MIM. The second inverter trips about 0.4 V below VDDL, and a pull-down driven by above then takes below the rest of the way. Figures from `signoff sim signoff/huaca_rail.toml pacer_block` and `signoff sim bench/crossings.toml pacer_block` at each corner, 2026-12-23, schematic:
+
+| corner | delay_us | delay2_us | i_run_ua | i_off_na | coarse_ns | fine_ns |
+|---|---|---|---|---|---|---|
+| tt | 1.402 | 1.396 | 0.645 | 0.081 | 165 | 12.5 |
+| ss_cold | 1.713 | 1.702 | 0.482 | 0.016 | 251 | 20.3 |
+| ff_hot | 1.243 | 1.244 | 0.824 | 1.483 | 133 | 10.3 |
+| ss_hot_hivin | 1.651 | 1.639 | 0.466 | 0.040 | 254 | 24.2 |
+| ff_hot_lowvin | 1.202 | 1.195 | 0.643 | 1.175 | 137 | 15.2 |
+| ss_fastrc | 1.303 | 1.293 | 0.570 | 0.016 | 195 | 16.9 |
+| ff_slowrc | 1.658 | 1.650 | 0.713 | 1.483 | 168 | 14.0 |
+
+  coarse_ns runs from below falling 20 mV under VDDL to above passing 20 mV, fine_ns from there to END, which are the stretches the governor ticks at 5 ns and 0.5 ns. Over 20 mismatch samples the period (delay2_us) spans 1.321 to 1.438 us at tt, 1.589 to 1.770 us at ss_cold and 1.126 to 1.236 us at ff_hot_lowvin (`--samples 20`). A scratch deck with the pacer alone, its run cut by a 6 ns pulse at each end, and a copy of the governor's pacer windows (tmax 70 ns) took 418, 400 and 448 steps a microsecond at tt, ss_cold and ff_hot, against 681, 586 and 950 for the previous pacer.
+- The first version of the new stage was a Schmitt trigger, with the follower's gate on below. It snapped 40 to 100 ns after below left VDDL, less than the governor's 70 ns steps needed to notice, and dvfs at tt with 300 uA stopped with timestep too small at 21.42 us, inside the snap of the pacer started by the last decision of wake. 20 fF on below moved the stop to 57.86 us at tt and 51.07 us at ff_hot, again inside a snap. A helper inverter whose feedback snapped below about 0.4 V under VDDL, under coarse ticks, stopped dvfs at tt at 21.54 us with steps of 1.4 ns (scratch runs of 2026-12-23, schematic). The follower's gate is now on VDDL, so the first stage has no hysteresis, and the only positive feedback is driven by above, which the governor ticks at 0.5 ns once it passes 20 mV. With it, dvfs with 300 uA finished at tt (settle 5.05 us, 1,213 s of analysis), ss_cold (6.29 us, 1,850 s) and ff_hot (3.87 us, 977 s), against 4.36, 6.33 and 3.34 us with the previous pacer, because a paced comparison now comes every 1.4 us instead of 0.73 us. At tt with 10 uA it finished in 1,030 s with the known miss, the rail at 0.8174 V and settle_us 40 (`signoff sim signoff/huaca_rail.toml dvfs --corner CORNER --at iload=LOAD`, 2026-12-23, schematic, with other runs sharing the machine). The leakage bench gives a pacer idle current of 0.079 (tt), 0.0097 (ss_cold) and 1.483 nA (ff_hot), against 0.09, 0.01 and 1.51 nA before (`signoff sim signoff/huaca_rail.toml leakage`, 2026-12-23, schematic).
 
 ## Clean-clone CI run of 756c098 (2026-12-22, schematic)
 
