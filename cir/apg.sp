@@ -11,12 +11,16 @@ xhdr VDDSW pdoff VDDL VDDL sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=
 * switched rail decoupling for the cells' switching current
 xcsw VDDSW VSS cap_cmim w=30u l=30u
 
+* pulse outputs are also held from PD falling until BIAS_OK
+xhold1 wakehold BIASOK PD VDDL VSS sg13g2_nor2_1
+xhold2 pulsehold pdoff wakehold VDDL VSS sg13g2_or2_1
+
 * output clamps, hold every gated net low while the header is open
-xcl1 CMPCLK pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcl2 HSON pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcl3 LSON pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcl4 OSRUN pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcl5 ZCDEN pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcl1 CMPCLK pulsehold VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcl2 HSON pulsehold VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcl3 LSON pulsehold VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcl4 OSRUN pulsehold VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcl5 ZCDEN pulsehold VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcl6 busy pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl7 CODE5 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl8 CODE4 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -28,7 +32,7 @@ xcl13 READY pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xcl14 MODE1 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl15 MODE0 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl16 RSTB pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcl17 PACERUN pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcl17 PACERUN pulsehold VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcl18 WAKE pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * resets
@@ -86,9 +90,22 @@ xq6 armidle arm idle VDDSW VSS sg13g2_and2_1
 xq7 start pulseend paceendreq clockreq armidle VDDSW VSS sg13g2_or4_1
 
 * clock select
-* a CLK32K edge is taken only when the path is idle, so edges inside a burst are dropped
-xi1 idle compare busy DONE pace VDDSW VSS sg13g2_nor4_1
-xi2 clockreq clockreqn CLK idle clockrb VDDSW VSS sg13g2_dfrbp_1
+* a CLK32K edge is taken only when the path went idle before it, so edges inside a burst are
+* dropped. A mutual-exclusion latch orders the edge against the idle level, each side low
+* while it holds the grant, and the request flop samples the grant about 1 ns after the edge,
+* once a near tie has resolved
+* idle comes from a two-input NOR rather than a NOR4, whose slow rise moved the latch's
+* decision 38 ps past idle's mid-swing
+xi1 engaged compare busy VDDSW VSS sg13g2_or2_1
+xi4 holding DONE pace VDDSW VSS sg13g2_or2_1
+xi5 idle engaged holding VDDSW VSS sg13g2_nor2_2
+xm1 clockside CLK idleside VDDSW VSS sg13g2_nand2_1
+xm2 idleside idle clockside VDDSW VSS sg13g2_nand2_1
+xm3 idlegrant idleside clockside VDDSW VSS sg13g2_nor2b_1
+xm4 clockdelay1 CLK VDDSW VSS sg13g2_dlygate4sd3_1
+xm5 clockdelay2 clockdelay1 VDDSW VSS sg13g2_dlygate4sd3_1
+xm6 clocklate clockdelay2 VDDSW VSS sg13g2_dlygate4sd3_1
+xi2 clockreq clockreqn clocklate idlegrant clockrb VDDSW VSS sg13g2_dfrbp_1
 xi3 clockrb requestclear VDDSW VSS sg13g2_inv_1
 
 * comparator clock, set by a request, cleared by the decision

@@ -87,6 +87,8 @@ Failures met while building the first cut, each with its cause and the fix or th
 - The port WAKE and an internal net wake of the pulse path were one node, because SPICE ignores case, so a buffer drove its own input. At ff_hot READY rose before any decision and wake pulses took the full code. The internal nets are wakelatch and wakelatchn.
 - The pacer gates END with RUN, so RUN falling on END itself left an END of about 0.1 ns that the request flop missed, and RUN and END then rang every 27 ns. A latch now holds RUN until the flop has taken END and lets it rise again only once END is low. RUN is then low for one comparison only, 5.5 to 7.5 ns (apg_block), and the period that follows is 1 to 1.6% short because the pacer's ramp is not fully reset.
 - The wake latch clears on the same decision that starts the pacer when the arm latch is held, which cut the pacer start short. A latch (armed) now holds the arm state from the start of a comparison to the end of its decision.
+- Latches left set by a power-down reached HSON and LSON at wake. apg_wake_forced holds the end-of-pulse request latch, the clock request flop and the run, low-side and pace latches set and the wake latch clear while PD is high, which leaves the switched rail at 0.25 V (tt), releases PD with BIAS_OK low and raises BIAS_OK 2 us later. The output clamps let go as PD fell, while the reset of the pulse latches (pulsereset) rises with the switched rail and took about 0.8 ns to clear them, so HSON reached 1.07 V, LSON 1.06 V and PACERUN 1.12 V (wake_state_faults 2, apg_wake_forced at tt, schematic, 2026-12-23). The clamps on CMPCLK, HSON, LSON, OSRUN, ZCDEN and PACERUN now stay on from PD falling until BIAS_OK rises (pulsehold, on VDDL), and are 2 um wide (1 um on ZCDEN and PACERUN) so that they hold an output whose buffer still drives it. HSON then peaks at 0.080 V (tt), 0.071 V (ss_cold) and 0.060 V (ff_hot), and LSON at 0.079, 0.071 and 0.050 V, under the 0.1 VDDL that the bench counts as a runt, and the path reaches wake with READY low and the half code and starts its wake comparison 0.92, 1.49 and 0.63 ns after BIAS_OK. wake_state_faults is 0 at these corners and at the four crossing corners (schematic, 2026-12-23). apg_block at tt did not move (READY 0.472 ns after the decision against 0.470 ns, pacer periods within 0.02 ns).
+- CLK32K edges that came just after the path went idle were dropped. The clock request flop sampled the idle level on the CLK32K edge, so its setup time put the decision 156 ps after idle crossed VDDL/2 (bisection in apg_clock_phase at tt, schematic, 2026-12-23), and an edge at that point could leave the flop metastable with its output driving the comparison start directly. A mutual-exclusion latch of two NAND2 cells now orders the edge against the idle level, and the request flop takes the latch's grant on the edge delayed by three dlygate4sd3 cells, about 1.2 ns at tt, so that a near tie has resolved before a comparison can start. Clock-paced comparisons start that much later. With idle still from the NOR4 the latch decided 38 ps after idle's mid-swing, because of the NOR4's slow rise, so idle is now a NOR2_2 of two OR2 cells. apg_clock_phase (27 edges across a burst, 10 within 50 ps of idle's rise, 3 later, 3 bisection steps) then counts no fault and no runt at the three corners and at four crossing corners, and the tie lies 8.8 ps (tt), 13.0 ps (ss_cold) and 4.4 ps (ff_hot) after idle's mid-swing, inside the bench's 20 ps band (schematic, 2026-12-23).
 
 ## Clean-clone CI run of 756c098 (2026-12-22, schematic)
 
