@@ -114,6 +114,8 @@ Failures met while building the first cut, each with its cause and the fix or th
 
   coarse_ns runs from below falling 20 mV under VDDL to above passing 20 mV, fine_ns from there to END, which are the stretches the governor ticks at 5 ns and 0.5 ns. Over 20 mismatch samples the period (delay2_us) spans 1.321 to 1.438 us at tt, 1.589 to 1.770 us at ss_cold and 1.126 to 1.236 us at ff_hot_lowvin (`--samples 20`). A scratch deck with the pacer alone, its run cut by a 6 ns pulse at each end, and a copy of the governor's pacer windows (tmax 70 ns) took 418, 400 and 448 steps a microsecond at tt, ss_cold and ff_hot, against 681, 586 and 950 for the previous pacer.
 - The first version of the new stage was a Schmitt trigger, with the follower's gate on below. It snapped 40 to 100 ns after below left VDDL, less than the governor's 70 ns steps needed to notice, and dvfs at tt with 300 uA stopped with timestep too small at 21.42 us, inside the snap of the pacer started by the last decision of wake. 20 fF on below moved the stop to 57.86 us at tt and 51.07 us at ff_hot, again inside a snap. A helper inverter whose feedback snapped below about 0.4 V under VDDL, under coarse ticks, stopped dvfs at tt at 21.54 us with steps of 1.4 ns (scratch runs of 2026-12-23, schematic). The follower's gate is now on VDDL, so the first stage has no hysteresis, and the only positive feedback is driven by above, which the governor ticks at 0.5 ns once it passes 20 mV. With it, dvfs with 300 uA finished at tt (settle 5.05 us, 1,213 s of analysis), ss_cold (6.29 us, 1,850 s) and ff_hot (3.87 us, 977 s), against 4.36, 6.33 and 3.34 us with the previous pacer, because a paced comparison now comes every 1.4 us instead of 0.73 us. At tt with 10 uA it finished in 1,030 s with the known miss, the rail at 0.8174 V and settle_us 40 (`signoff sim signoff/huaca_rail.toml dvfs --corner CORNER --at iload=LOAD`, 2026-12-23, schematic, with other runs sharing the machine). The leakage bench gives a pacer idle current of 0.079 (tt), 0.0097 (ss_cold) and 1.483 nA (ff_hot), against 0.09, 0.01 and 1.51 nA before (`signoff sim signoff/huaca_rail.toml leakage`, 2026-12-23, schematic).
+- Latches left set by a power-down reached HSON and LSON at wake. apg_wake_forced holds the end-of-pulse request latch, the clock request flop and the run, low-side and pace latches set and the wake latch clear while PD is high, which leaves the switched rail at 0.25 V (tt), releases PD with BIAS_OK low and raises BIAS_OK 2 us later. The output clamps let go as PD fell, while the reset of the pulse latches (pulsereset) rises with the switched rail and took about 0.8 ns to clear them, so HSON reached 1.07 V, LSON 1.06 V and PACERUN 1.12 V (wake_state_faults 2, apg_wake_forced at tt, schematic, 2026-12-23). The clamps on CMPCLK, HSON, LSON, OSRUN, ZCDEN and PACERUN now stay on from PD falling until BIAS_OK rises (pulsehold, on VDDL), and are 2 um wide (1 um on ZCDEN and PACERUN) so that they hold an output whose buffer still drives it. HSON then peaks at 0.080 V (tt), 0.071 V (ss_cold) and 0.060 V (ff_hot), and LSON at 0.079, 0.071 and 0.050 V, under the 0.1 VDDL that the bench counts as a runt, and the path reaches wake with READY low and the half code and starts its wake comparison 0.92, 1.49 and 0.63 ns after BIAS_OK. wake_state_faults is 0 at these corners and at the four crossing corners (schematic, 2026-12-23). apg_block at tt did not move (READY 0.472 ns after the decision against 0.470 ns, pacer periods within 0.02 ns).
+- CLK32K edges that came just after the path went idle were dropped. The clock request flop sampled the idle level on the CLK32K edge, so its setup time put the decision 156 ps after idle crossed VDDL/2 (bisection in apg_clock_phase at tt, schematic, 2026-12-23), and an edge at that point could leave the flop metastable with its output driving the comparison start directly. A mutual-exclusion latch of two NAND2 cells now orders the edge against the idle level, and the request flop takes the latch's grant on the edge delayed by three dlygate4sd3 cells, about 1.2 ns at tt, so that a near tie has resolved before a comparison can start. Clock-paced comparisons start that much later. With idle still from the NOR4 the latch decided 38 ps after idle's mid-swing, because of the NOR4's slow rise, so idle is now a NOR2_2 of two OR2 cells. apg_clock_phase (27 edges across a burst, 10 within 50 ps of idle's rise, 3 later, 3 bisection steps) then counts no fault and no runt at the three corners and at four crossing corners, and the tie lies 8.8 ps (tt), 13.0 ps (ss_cold) and 4.4 ps (ff_hot) after idle's mid-swing, inside the bench's 20 ps band (schematic, 2026-12-23).
 
 ## Clean-clone CI run of 756c098 (2026-12-22, schematic)
 
