@@ -48,9 +48,9 @@ save v(vout) v(stepgo) v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm
 + v(xdut.lson) v(xdut.hson) v(xdut.cmp) v(xdut.det)
 
 * trim: the guard band nearest 25 mV at 27 C and 1.2 V, searched on this part's own detector by
-* stepping the code from 7 by the measured distance at about 2 mV a step, until a code repeats
+* stepping the code from 6, the typical part's, by the measured distance at about 2 mV a step, until a code repeats
 let tried = vector(16)*0
-let code = 7
+let code = 6
 let best = -1
 let bestdev = 1000
 let bestguard = 0

@@ -7,7 +7,7 @@ dvfs: reference step from 0.6 to 0.8 V with DVS raised, settling within 10 mV
 * rail a little above the low reference, so the wake comparison fires no pulse
 .param rail_start = 0.602
 .param t_step = 50u
-.param t_hold = 40u
+.param t_hold = 38u
 .include bench/converter.sp
 
 * stepped reference; DVS rises with the step and is held for t_hold

@@ -9,6 +9,8 @@ module mc_cosim (
     input  logic dvs,
     input  logic cmp,
     input  logic wake,
+    input  logic full,
+    input  logic half,
     input  logic ton5,
     input  logic ton4,
     input  logic ton3,
@@ -39,6 +41,8 @@ module mc_cosim (
       .dvs  (dvs),
       .cmp  (cmp),
       .wake (wake),
+      .full (full),
+      .half (half),
       .ton  ({ton5, ton4, ton3, ton2, ton1, ton0}),
       .code ({code5, code4, code3, code2, code1, code0}),
       .mode ({mode1, mode0})

@@ -2,6 +2,7 @@
 + CMPCLK HSON LSON OSRUN ZCDEN PACERUN WAKE RSTB VDDSW
 + CODERAW5 CODERAW4 CODERAW3 CODERAW2 CODERAW1 CODERAW0 MODERAW1 MODERAW0
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 READY MODE1 MODE0
++ CMPF DONEF CMPH DONEH CMPCLKB FULL HALF
 
 * power-down header, always-on side
 * the header opens only once no pulse is in flight, so a pulse that PD interrupts
@@ -34,6 +35,7 @@ xcl15 MODE0 pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xcl16 RSTB pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcl17 PACERUN pulsehold VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcl18 WAKE pdoff VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcl19 CMPCLKB pulsehold VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * resets
 * logic reset waits for BIAS_OK, so the gated cells wake from a known state;
@@ -109,15 +111,25 @@ xi2 clockreq clockreqn clocklate idlegrant clockrb VDDSW VSS sg13g2_dfrbp_1
 xi3 clockrb requestclear VDDSW VSS sg13g2_inv_1
 
 * comparator clock, set by a request, cleared by the decision
+* while DVS is high the band comparators are clocked with it, and the comparison ends only
+* once they have decided too, because their decisions choose the pulse's code
 xd1 donedelayed DONE VDDSW VSS sg13g2_dlygate4sd1_1
-xk1 compareclear donedelayed reset VDDSW VSS sg13g2_or2_1
+xk1 compareclear decided reset VDDSW VSS sg13g2_or2_1
 xk2 compare comparen compareclear VDDSW VSS sg13g2_nor2_1
 xk3 comparen compare start VDDSW VSS sg13g2_nor2_1
 xk4 cmpclki PD compare VDDSW VSS sg13g2_nor2b_1
 xk5 CMPCLK cmpclki VDDSW VSS sg13g2_buf_2
 
+* band comparisons, only while DVS is high
+xb1 CMPCLKB cmpclki DVS VDDSW VSS sg13g2_and2_2
+xb2 banddone DONEF DONEH VDDSW VSS sg13g2_and2_1
+xb3 bandready banddone DVS VDDSW VSS sg13g2_nand2b_1
+xb4 decided donedelayed bandready VDDSW VSS sg13g2_and2_1
+xb5 FULL CMPF VDDSW VSS sg13g2_buf_1
+xb6 HALF CMPH VDDSW VSS sg13g2_buf_1
+
 * high-side pulse from a decision that fires
-xr1 runstart donedelayed CMP VDDSW VSS sg13g2_and2_1
+xr1 runstart decided CMP VDDSW VSS sg13g2_and2_1
 xr2 runclear OSEND pulsereset VDDSW VSS sg13g2_or2_1
 xr3 run runn runclear VDDSW VSS sg13g2_nor2_1
 xr4 runn run runstart VDDSW VSS sg13g2_nor2_1

@@ -1,9 +1,12 @@
 .subckt sa_comp VDDL VSS CLK VOUT VREF CMP DONE
 
 * input pair and tail
-xin1 pv VOUT tail VSS sg13_lv_nmos w=24u l=0.25u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u ; 6 um2 for 2.3 mV pair sigma, more area costs tail charge every clock
-xin2 pr VREF tail VSS sg13_lv_nmos w=24u l=0.25u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u
+xin1 pv VOUT tail VSS sg13_lv_nmos w=24u l=1u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u ; area sets the offset, and its channel charge is paid every clock
+xin2 pr VREF tail VSS sg13_lv_nmos w=24u l=1u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u
 xtail tail CLK VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* kickback compensation: the clock edge lifts vref by about what the pair's channel then draws from it
+xkick CLK VREF cap_cmim w=1.8u l=1.8u
 
 * regenerative latch
 xln1 outv outr pv VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long l, latch offset is divided by the pair gain only

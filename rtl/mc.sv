@@ -7,6 +7,8 @@ module mc (
     input  logic       dvs,
     input  logic       cmp,
     input  logic       wake,
+    input  logic       full,
+    input  logic       half,
     input  logic [5:0] ton,
     output logic [5:0] code,
     output logic [1:0] mode
@@ -22,7 +24,6 @@ module mc (
   logic [1:0] cmp_sync;
   logic [1:0] wake_sync;
   logic [1:0] state;
-  logic       half;
 
   // two-stage synchronisers on CLK32K
   // wake and cmp reset to 1, as the pulse path's latch and a rail below target
@@ -64,10 +65,15 @@ module mc (
     end
   end
 
-  // the on-time follows the wake latch and the pins with no clock, so the
-  // code never waits for CLK32K; the wake latch takes priority over the detector
-  assign half = wake || (dvs && !det);
-  assign code = half ? {1'b0, ton[5:1]} : ton;
+  // the on-time follows the wake latch, DVS and the band comparisons with no clock,
+  // so the code never waits for CLK32K. While DVS is high each pulse takes its code
+  // from the decision it follows: the full code only below the full threshold, the
+  // half code below the half threshold, and a quarter code nearest the reference.
+  always_comb begin
+    if (wake) code = {1'b0, ton[5:1]};
+    else if (dvs && !full) code = half ? {1'b0, ton[5:1]} : {2'b00, ton[5:2]};
+    else code = ton;
+  end
   // the status leaves wake with the latch itself, ahead of the synchronised state
   assign mode = (state == WAKE && !wake) ? PFM : state;
 

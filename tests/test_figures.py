@@ -446,3 +446,18 @@ def test_bursts_without_ready_fails():
     waves["ready"] = np.zeros_like(waves["time"])
     with pytest.raises(figures.FigureError):
         figures.bursts(waves)
+
+
+def test_dvfs_step_burst_ends_at_the_first_paced_wait():
+    pulses = step_pulses([0.003, 0.002]) + [(40e-6, 50e-9, 0.001), (45e-6, 50e-9, 0.001)]
+    result = figures.dvfs(dvfs_waves(pulses))
+    assert result["step_pulses"] == 10
+    assert result["hold_pulses"] == 2
+
+
+def test_dvfs_fine_pulse_before_the_full_ones_is_not_the_finish():
+    # a large fine pulse fired at the step itself, before the full pulses, is not part of the finish
+    pulses = [(10.1e-6, 50e-9, 0.009)] + step_pulses([0.003, 0.002], full_rise=0.0232)
+    result = figures.dvfs(dvfs_waves(pulses))
+    assert result["fine_mv"] == pytest.approx(3.0, abs=0.05)
+    assert result["fine_pulses"] == 3

@@ -211,7 +211,7 @@ def pulse_rises(waves, begin, end):
     return pulses
 
 
-def dvfs(waves, band=10e-3, after=30e-6):
+def dvfs(waves, band=10e-3, after=30e-6, burst_gap=1e-6):
     time = column(waves, "time")
     half = 0.5 * np.max(column(waves, "vddl"))
     reference = column(waves, "vref")
@@ -243,22 +243,27 @@ def dvfs(waves, band=10e-3, after=30e-6):
     settled = step_time + settle
     tracking = -integrate(time, column(waves, "ivddl"), settled, close) / (close - settled)
 
+    # the step's burst runs until the first paced wait, longer than any pulse's own cycle
     pulses = pulse_rises(waves, step_time, close)
+    starts = [start for start, _, _ in pulses]
+    burst = next((k + 1 for k in range(len(starts) - 1) if starts[k + 1] - starts[k] > burst_gap), len(starts))
     figures = {
         "settle_us": 1e6 * settle,
         "idvs_ua": 1e6 * mean_supply,
         "itrack_ua": 1e6 * tracking,
         "hold_us": 1e6 * (close - step_time),
-        "step_pulses": sum(1 for start, _, _ in pulses if start <= settled),
-        "hold_pulses": sum(1 for start, _, _ in pulses if start > settled),
+        "step_pulses": burst,
+        "hold_pulses": len(pulses) - burst,
     }
     if pulses:
+        # the finish is what follows the step's last full pulse
         widest = max(width for _, width, _ in pulses)
-        fine = [rise for _, width, rise in pulses if width < 0.75 * widest]
-        figures["full_pulses"] = len(pulses) - len(fine)
-        figures["fine_pulses"] = len(fine)
-        if fine:
-            figures["fine_mv"] = 1e3 * max(fine)
+        full = [start for start, width, _ in pulses if width >= 0.75 * widest]
+        finish = [rise for start, width, rise in pulses if width < 0.75 * widest and start > full[-1]]
+        figures["full_pulses"] = len(full)
+        figures["fine_pulses"] = len(pulses) - len(full)
+        if finish:
+            figures["fine_mv"] = 1e3 * max(finish)
     return figures
 
 

@@ -88,7 +88,8 @@ xzcd zcd zcden zcddly celldd 0 sg13g2_and2_1
 xapg vddl 0 zero one clk det zero cmp done osend zcd paceend
 + cmpclk hson lson osrun zcden pacerun wake rstb vddsw
 + one zero one zero one one zero zero
-+ code5 code4 code3 code2 code1 code0 ready mode1 mode0 apg
++ code5 code4 code3 code2 code1 code0 ready mode1 mode0
++ zero zero zero zero cmpclkb full half apg
 xpace vddl 0 pacerun paceend pacer
 
 ccode5 code5 0 5f

@@ -46,8 +46,9 @@ xzcd zcd zcden zcddly celldd 0 sg13g2_and2_1
 xapg vddl 0 pd biasok clk det dvs cmp done osend zcd paceend
 + cmpclk hson lson osrun zcden pacerun wake rstb vddsw
 + coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0
-+ code5 code4 code3 code2 code1 code0 ready mode1 mode0 apg
-xmc vddsw 0 clk rstb det dvs cmp wake ton5 ton4 ton3 ton2 ton1 ton0
++ code5 code4 code3 code2 code1 code0 ready mode1 mode0
++ zero zero zero zero cmpclkb full half apg
+xmc vddsw 0 clk rstb det dvs cmp wake full half ton5 ton4 ton3 ton2 ton1 ton0
 + coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0 mc
 xpace vddl 0 pacerun paceend pacer
 
