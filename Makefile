@@ -44,7 +44,7 @@ wake: all
 
 # runs outside CI, recorded in doc/crossings.md
 CROSSINGS := ss_hot_hivin ff_hot_lowvin ss_fastrc ff_slowrc
-CROSSING_BENCHES := bias_start ctdet_block sa_comp_block sa_offset oneshot_block zcd_block pacer_block lvshift_block stage_block apg_block
+CROSSING_BENCHES := bias_start bias_loop ctdet_block sa_comp_block sa_offset sa_band_offset oneshot_block zcd_block pacer_block lvshift_block stage_block apg_block apg_wake_forced apg_clock_phase
 
 crossings: all
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

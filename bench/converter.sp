@@ -7,7 +7,8 @@
 .include bench/code_table.sp
 .include bench/trim.sp
 
-* supplies, up at time zero unless the bench ramps them
+* supplies, ramped from zero with PD held high, so the operating point is the trivial one
+* (with the supplies up it fell back to a transient operating point at ss_cold, which failed)
 vvin vinsrc 0 {vin}
 vvddl vddlsrc 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})
 vsoc vsoc 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})

@@ -223,3 +223,73 @@ The first cut was read block by block and its benches were rerun. The repairs be
      - serious
      - READY and the full code follow the pulse path's wake latch, and MODE leaves wake with it.
      - apg_block: READY 0.47 ns after the decision's DONE (tt). wake: READY 0.95 us after BIAS_OK (tt).
+
+Review of the converter runs
+----------------------------
+
+The converter decks were read and rerun at other conditions outside CI. The repairs below carry figures from the schematic, from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Reference step at 10 uA: the full code followed the detector, whose release lags the rail by 0.83 to 1.25 us, so the last full pulse took the rail 17.4 mV above VREF at tt and it never came back in the hold.
+     - serious
+     - Each pulse is chosen inside the comparison it follows. Two band comparators (sa_band) are clocked with the main one while DVS is high, and the pulse starts only once all three have decided.
+     - row dvfs_settle at every corner (CI run in the README).
+   * - C2
+     - A single full/fine threshold cannot suit every VIN: full pulses are 25 mV at VIN 1.8 V and 38 mV at ss, 70 C and VIN 2.5 V.
+     - serious
+     - The full threshold is at least 28 mV below VREF at 3 sigma (rows band_full_threshold and band_full_corners), so the largest full pulse lands within VREF + 10 mV; the half threshold (rows band_half_threshold, band_half_corners) lets a half pulse land within the band; TON / 4 finishes the step.
+     - row dvfs_settle_hivin (ss at 70 C, VIN 2.5 V, 10 uA) and dvfs at every corner, which print the pulse counts and the largest fine pulse of the finish.
+   * - C3
+     - With the pacer at 1 to 2 us the rail falls I T / C between paced comparisons, so the band holds only up to a load limit.
+     - serious
+     - The limit, C (10 mV - 3 sigma) / T_pace, about 1.6 mA, is in the README's pin table. make dvfs-heavy runs DVS held at 10 mA and VIN 1.5 V.
+     - make dvfs-heavy, recorded in doc/crossings.md.
+   * - C4
+     - The main comparator's 2.7 mV offset sigma left no room in the 10 mV band for the last fine pulse.
+     - serious
+     - The pair is 24/1 um instead of 24/0.25 um, with a small MIM from the clock to VREF that cancels its extra kickback; the offset over 30 samples is -4.11 to +4.00 mV at 3 sigma about the mean, within the 5 mV that the largest quarter pulse leaves.
+     - row comparator_offset (sa_offset, 30 samples at tt).
+   * - C5
+     - With a hold of 25 us or less the settle figure could not fail.
+     - serious
+     - DVS is held 38 us, and the measurement fails when the rail is outside the band as DVS falls or when DVS falls less than 30 us after the rail settled.
+     - tests/test_figures.py: a synthetic rail 17 mV high through the hold fails, as does one 15 mV low as the window closes and one whose hold after settling is 15 us.
+   * - C6
+     - Every converter run paid a fixed start (operating point, VDDL ramp, BIAS_OK and a wake of half pulses) of 334 s at tt in dvfs, about a third of the CI's CPU.
+     - serious
+     - Converter decks start with the supplies up and PD high, release PD at 0.2 us, and hold the rail just above VREF so that wake fires no pulse; the pacer runs at 1.2 to 1.7 us.
+     - CPU times in the README, from the CI run named there.
+   * - C9
+     - The pulse path's wake with forced wrong states and CLK32K edges across a burst were planned as whole-converter runs.
+     - serious
+     - Both are block benches of the pulse path (apg_wake_forced, apg_clock_phase). They found HSON and LSON rising at wake and a 156 ps metastability window; the pulse outputs are now clamped until BIAS_OK and a mutual-exclusion latch orders the clock edge against the idle level.
+     - rows wake_forced_states and clock_phase_sweep at every corner; make bursts (whole converter at 5 mA), recorded in doc/crossings.md.
+   * - C10
+     - The converter decks repeated their surroundings, and the droop command bench carried its deck as a Python string.
+     - minor
+     - bench/converter.sp holds the supplies, board, pins, load enable, macro and governor; droop is a plain deck.
+     - read at the next review.
+   * - C11
+     - The regulation figure assumed clock-paced decisions, and a detector-paced window would print a wrong figure.
+     - serious
+     - load300 fails, with that reason, when the arm latch is set inside its window.
+     - tests/test_figures.py: a synthetic detector-paced rail fails.
+   * - C12
+     - The mean supply current over the DVS window was almost all the step's charge.
+     - minor
+     - dvfs also prints the VDDL current over the settled part of the hold (itrack_ua), the pulse counts of the step and the hold, and the largest fine pulse of the finish. MODE's lag of two CLK32K edges is stated in the README's pin table.
+     - dvfs at every corner.
+   * - C13
+     - The droop bench trimmed one mismatch draw and stepped another.
+     - serious
+     - The trim is searched on the converter deck itself (alterparam and reset keep the draw), at 27 C and 1.2 V, then the same code is measured at the corner and the load stepped; the detector's trip after the step (det_trip_mv) is printed beside guard_mv.
+     - rows droop_mismatch and guard_band_mismatch; make droop-samples (10 samples), recorded in doc/crossings.md.

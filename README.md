@@ -2,7 +2,7 @@
 
 huaca-rail is a buck-converter macro on IHP SG13G2 for the always-on domain of a low-power microcontroller. It holds a 0.6 to 1.0 V rail, set by the VREF pin, from a 1.5 to 2.5 V input, with an external 4.7 uH inductor and 470 nF capacitor, and aims at under 100 nA of quiescent current. Control is hybrid. In idle a 32.768 kHz clock paces strong-arm comparisons. A continuous-time load-transient detector arms an asynchronous pulse path of sg13g2 standard cells, which clocks the comparator again from each low-side turn-off edge, so pulses follow each other as fast as the power stage allows and fast tracking costs no standing bias.
 
-Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT below VREF starts the RC one-shot, which holds the high side on for Ton. The low side then conducts until the zero-current comparator ends it, and that turn-off edge starts the next comparison. A decision that fires no pulse ends the burst, unless the arm latch is held (by the detector, DVS or wake), in which case a current-starved pacing timer of about 0.7 us runs and its end clocks the next comparison. The one-shot runs only for a real pulse. The control runs on VDDL (1.08 to 1.32 V) with sg13_lv devices and reaches the sg13_hv power stage through level shifters, so it works with VOUT at 0 V.
+Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT below VREF starts the RC one-shot, which holds the high side on for Ton. The low side then conducts until the zero-current comparator ends it, and that turn-off edge starts the next comparison. A decision that fires no pulse ends the burst, unless the arm latch is held (by the detector, DVS or wake), in which case a current-starved pacing timer of 1.2 to 1.7 us runs and its end clocks the next comparison. The one-shot runs only for a real pulse. The control runs on VDDL (1.08 to 1.32 V) with sg13_lv devices and reaches the sg13_hv power stage through level shifters, so it works with VOUT at 0 V.
 
 ## Status
 
@@ -39,11 +39,11 @@ Every block is built as transistors, and the whole converter simulates through i
 | VREF | input | 0.6 to 1.0 V | target voltage |
 | CLK32K | input | VDDL | 32.768 kHz pacing clock |
 | PD | input | VDDL | power-down, high active |
-| DVS | input | VDDL | up-tracking request, held while the rail must stay within 10 mV |
+| DVS | input | VDDL | up-tracking request, held while the rail must stay within 10 mV. The band holds for loads up to C (10 mV - 3 sigma) / T_pace = 470 nF x (10 - 4.1) mV / 1.71 us, about 1.6 mA; above that the rail regulates within 2% of VREF outside the band |
 | TON[5:0] | input | VDDL | on-time code, Ton = (TON + 1) x 10 ns nominal |
 | GTRIM[3:0] | input | VDDL | detector guard-band trim, the band grows with the code |
 | READY | output | VDDL | VOUT has reached VREF since PD was released: the wake latch has cleared at the first decision that fired no pulse |
-| MODE[1:0] | output | VDDL | 0 wake, 1 pfm, 2 load transient, 3 up-tracking, 0 in power-down. It leaves wake with READY and follows DVS and the detector through a two-stage CLK32K synchroniser |
+| MODE[1:0] | output | VDDL | 0 wake, 1 pfm, 2 load transient, 3 up-tracking, 0 in power-down. It leaves wake with READY and follows DVS and the detector through a two-stage CLK32K synchroniser, so it reports up-tracking 31 to 61 us after DVS rises |
 
 ## On-time code table
 
@@ -57,7 +57,9 @@ TON = round(L x Ipk(VIN) / (VIN - VREF) / 10 ns) - 1, with Ipk(VIN) = 35 mA + 22
 | 1.8 V | 15 | 19 | 23 |
 | 2.5 V | 13 | 15 | 17 |
 
-Every bench computes its code from this table (bench/code_table.sp). The controller halves it (TON / 2) while the wake latch is set, and while DVS is high with the detector released. An asserted detector selects the full code at once while DVS is high, so full pulses carry a reference step to within the guard band and half pulses finish it.
+Every bench computes its code from this table (bench/code_table.sp). The controller halves it (TON / 2) while the wake latch is set.
+
+While DVS is high each pulse takes its code from the comparison it follows. Two band comparators (cir/sa_band.sp) are clocked with the main comparator and compare VOUT with VREF less a designed offset: the full code fires only below the full threshold (28 mV or more below VREF at 3 sigma, so that the largest full pulse of the table, 38 mV at ss, 70 C and VIN 2.5 V, lands at most 10 mV above VREF), TON / 2 below the half threshold, and TON / 4 nearest VREF. The pulse starts only once all three have decided. Inside the band the main comparator's offset at 3 sigma (5 mV, row comparator_offset) plus the largest quarter pulse (about 4.5 mV at VIN 2.5 V and VREF 0.6 V) stays within 10 mV.
 
 ## Results
 

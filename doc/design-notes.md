@@ -134,3 +134,12 @@ Failures met while building the first cut, each with its cause and the fix or th
 - dvfs at ss_cold with 300 uA, traced to 62 us with the repaired comparator (1,862 s of analysis, with seven other runs sharing the machine): 113 s in the operating point, where gmin and source stepping fail and ngspice falls back to its transient operating point; 108 s in the VDDL ramp; 425 s from 30 to 35 us for BIAS_OK at 33.1 us and a wake of four half pulses; 830 s for the eleven full pulses of the step from 50 to 55 us, some 3,200 steps and 75 s a pulse, of which about half fall in the 45 ns after each switch command and most of the rest while the one-shot ramp is within 60 mV of its threshold and while LX is above -3 mV; then about 30 s a microsecond through the hold, some 800 steps a paced comparison. The slow stretch read in the progress log of 2026-12-22 was the step's pulses, not the hold, so the whole run needs some 2,700 s on a full machine, and the clean-clone CI run of d44fd7a, which started it 21 minutes in with the machine full, stopped it at its 50-minute limit.
 - In that trace the dvfs deck's load was on from time zero, so the rail ran from its held 0.594 V down to 0.573 V before BIAS_OK, and wake needed four half pulses to bring it to 0.606 V. The load now waits for the SoC supply and READY, as in load300, so wake starts from the held value. With it the same run at ss_cold finished in 2,105 s with seven runs sharing the machine, settle 6.33 us. Listing dvfs first in the sign-off configuration did not make signoff start its runs first (clean-clone CI run of 13eab87, which started droop, idle, load300 and powerdown first), so that order was dropped.
 - dvfs at 10 uA missed in the clean-clone CI run of 13eab87, the first with the load switched on at READY. At tt the step's full pulses raised the rail about 25 mV every 0.5 us (0.7683, 0.7924 V at 54.0 and 54.5 us), and the last, after 0.7924 V at 54.5 us, took it to 0.8148 V at 55 us and then 0.8174 V, 17.4 mV above VREF; a 10 uA load brings it down 0.7 mV in the 40 us hold, so settle_us printed the whole hold. At ss_cold the rail peaked at 0.8108 V and came within 10 mV after 37.04 us. The 300 uA runs settled in 4.36 (tt), 6.33 (ss_cold) and 3.34 us (ff_hot), and ff_hot at 10 uA in 3.42 us. While DVS is high the full code follows the detector, whose delay (0.83 us at tt, ctdet_block) spans more than one full pulse, so nothing stops a full pulse fired within 25 mV of VREF; where the last one lands depends on where the rail stands when the step comes, and the CI run of d44fd7a, whose load was on from time zero, had settled the same two runs in 3.61 and 4.79 us. dvfs_settle is pending with these figures; a repair has to end the full code before the rail comes within one full pulse of VREF, whatever the detector's delay.
+
+## The DVS band, the benches' start and the droop trim (schematic, 2026-12-23)
+
+- The full code followed the detector while DVS was high, so a full pulse fired within one full pulse of VREF could overshoot by 17 mV (above). Each pulse is now chosen inside the comparison it follows. Two strong-arm comparators (sa_band) are clocked with the main one while DVS is high, each with a designed offset from a wider VOUT-side pair (75 and 33 fingers against 28 on VREF): below the full threshold the pulse takes TON, below the half threshold TON / 2, and nearer VREF TON / 4. The comparison ends, and the pulse starts, only once both have decided, so the code is settled before the one-shot runs. At tt with 10 uA the step took 7 full, 4 half and 6 quarter pulses (0.601 to 0.776 V, then about 5 mV and 1 mV a pulse) and settled in 4.85 us; at ss with 70 C and VIN 2.5 V, 4 full and 3 fine pulses, 2.70 us, the rail peaking 4.9 mV above VREF (scratch runs, signoff sim dvfs --at iload=10u, with the pacer of 0.73 us).
+- A fine code of three eighths of TON, tried first, gave 2.5 to 3 mV pulses at tt but 5.8 mV at VIN 2.5 V (ss, 70 C, same runs), which left the main comparator 4.2 mV of the 10 mV band where its mismatch needs 4.6 mV. The quarter code gives about 1 mV at tt and an estimated 4.5 mV at VIN 2.5 V and VREF 0.6 V, the largest full pulse of the table, so the band budget for the comparator's offset is 5 mV at 3 sigma; it costs more fine pulses at low VIN (10 at tt, 2,066 s of analysis for the dvfs run with the 1.4 us pacer).
+- The main comparator's pair went from 24/0.25 um to 24/1 um, which took the offset sigma from 2.7 mV to 1.35 mV (30 samples at tt, mean and 3 sigma -4.11 to +4.00 mV, sa_offset). A small MIM from the clock to VREF cancels the charge the longer pair draws from the pin at each clock edge. The quiescent current rose from 68.1 to 71.9 nA with the larger pair and the controller's code selection (idle at tt).
+- Converter runs paid about 180 s at tt before their window (operating point, VDDL ramp, BIAS_OK and a wake of two half pulses). They now start with VDDL and the SoC supply up and PD high, release PD at 0.2 us, and hold the rail 1 to 2 mV above VREF, so wake ends with one comparison that fires no pulse; the start costs about 70 s at tt (load300, 438 s of analysis before and 371 s after, the same efficiency within 0.01 points). With PD high the operating point converged by gmin or source stepping at tt and ff_hot and fell back to a transient operating point at ss_cold, where the logic is unpowered and clamped, and every later state check passed.
+- The droop bench trimmed a detector-only deck and stepped the converter, another mismatch draw. It now searches the trim in its own converter deck (alterparam and reset keep the sample's draw), forcing the rail through the threshold at 1 mV/us with the clock stopped, at 27 C and 1.2 V, then measures the same code at the corner and steps the load. With the rail force present at the operating point, source stepping failed at tt; the force now takes over from the start hold at 1 us. At tt the search took codes 7 (26.39 mV) and 6 (24.45 mV), the same code and guard band as the detector-only deck gave, and the step run gave 51.50 mV of droop.
+- Where a droop run spends its time (tt): each of the six pulses after the step about 4,000 accepted steps, and the detector's gain stage recovering through 0.2 to 0.7 VDDL under fine ticks about 9,000 steps with nothing switching. Narrowing that window to 0.4 to 0.65 VDDL and the switch-command windows from 45 to 30 ns cut the step run from 592 to 532 s with the same droop (51.50 and 51.49 mV). Not kept: it changes the governor, and the 10% does not pay for checking it at three step settings and every corner.
