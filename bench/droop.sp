@@ -25,9 +25,11 @@ bforce vout 0 i = {trim_mode}*v(forceon)*(v(vout) - v(force))/0.1
 * step trigger, bench side: the first low-side turn-off in pfm after READY clocks a flop, on a supply
 * that is up from the start
 vtrg vtrg 0 {vdd}
-blsoff lsoff 0 v = v(vtrg)*0.5*(1 + tanh((0.4 - v(xdut.lson))/0.02))
+* both levels are decided at the operating point, where the macro is unpowered and LSON floats, since a
+* cell input held at mid-rail there stopped the operating point at ss_cold
+blsoff lsoff 0 v = v(vtrg)*0.5*(1 + tanh(max(0.4 - v(xdut.lson), 0.6 - v(vddl))/0.02))
 xlsbuf lsedge lsoff vtrg 0 sg13g2_buf_1
-bpfm pfmready 0 v = v(vtrg)*0.5*(1 + tanh((min(v(ready), min(v(mode0), v(vddl) - v(mode1))) - 0.5*v(vddl))/0.02))
+bpfm pfmready 0 v = v(vtrg)*0.5*(1 + tanh((min(v(ready), min(v(mode0), v(vddl) - v(mode1))) - 0.5*v(vtrg))/0.02))
 xstepff stepq stepqn lsedge pfmready resetb vtrg 0 sg13g2_dfrbp_1
 vresetb resetb 0 pwl(0 0 1u 0 1.01u {vdd})
 xstepb stepgo stepq vtrg 0 sg13g2_buf_1

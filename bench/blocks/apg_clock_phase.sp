@@ -214,7 +214,7 @@ while const.run lt const.runs
     alterparam tstart = 10u
     alterparam tdet = 5n
     alterparam noburst = 0
-    let const.tstop = 1.2u
+    let const.tstop = 2.2u
   end
   if const.run eq 2
     let const.k = 0
