@@ -38,7 +38,10 @@ xstepb stepgo stepq vtrg 0 sg13g2_buf_1
 bstepcharge 0 stepramp i = 1e-4*(v(stepgo) > 0.5*v(vtrg) ? 1 : 0)
 cstepramp stepramp 0 1n
 rstepramp stepramp 0 1e12
-bload load 0 i = 10u + (5m - 10u)*(min(1, max(0, v(stepramp)/0.01)) - min(1, max(0, (v(stepramp) - 1)/0.01)))
+* the load is on once the SoC supply is up and READY is seen, as in the other converter benches; drawn
+* from time zero, it stopped the operating point at ss_cold, where gmin and source stepping failed
+bload load 0 i = v(loadctl)*(10u + (5m - 10u)*(min(1, max(0, v(stepramp)/0.01))
++ - min(1, max(0, (v(stepramp) - 1)/0.01))))
 
 * governor window over the trigger's reset release, which switches the flop's cells
 vgbench gbench 0 pwl(0 0 0.998u 0 0.9981u 1 1.05u 1 1.0501u 0)
@@ -58,6 +61,9 @@ let bestdev = 1000
 let bestguard = 0
 let evals = 0
 let more = 1
+* the trim runs stop the clock and force the rail, so the controller's stand-in serves them, and the
+* co-simulation runs once, in the step run
+alterparam mc_held = 1
 while more > 0.5
   alterparam trim_code = $&code
   alterparam vdd = 1.2
@@ -111,6 +117,9 @@ alterparam trim_code = $&best
 alterparam vdd = $&vcorner
 reset
 delete all
+* a DC operating point first, whose solution starts the transient's: after the trim runs the
+* transient's own operating point failed at ss_cold, where gmin and source stepping both failed
+op
 stop when v(xdut.det) > $&half
 tran 20n 130u 0 100n
 let tdet = -1
@@ -127,8 +136,11 @@ destroy all
 * step run on the trimmed part
 alterparam trim_mode = 0
 alterparam clk_delay = 2u
+alterparam mc_held = 0
 reset
 delete all
+* no DC operating point ahead of this run: a second analysis starts the co-simulation again, which
+* cannot run twice in one process
 * ends 11.5 us after the step, once the 10 us of 5 mA are over
 stop when v(stepramp) > 1.15
 tran 10n 800u 0 70n

@@ -10,7 +10,7 @@ xzero zero celldd 0 sg13g2_tielo
 
 * pins through standard cells
 * CLK32K is far too slow for this window, so a fast clock stands in for it from 1.3 us
-vpd pdin 0 pwl(0 {vdd} 50n {vdd} 52n 0 8.3u 0 8.302u {vdd})
+vpd pdin 0 pwl(0 {vdd} 50n {vdd} 52n 0 10.8u 0 10.802u {vdd})
 xpdbuf pd pdin celldd 0 sg13g2_buf_1
 vbiasok biasokin 0 pwl(0 0 150n 0 152n {vdd})
 xbiasokbuf biasok biasokin celldd 0 sg13g2_buf_1
@@ -29,9 +29,15 @@ xton2 ton2 celldd 0 sg13g2_tielo
 xton1 ton1 celldd 0 sg13g2_tiehi
 xton0 ton0 celldd 0 sg13g2_tiehi
 
-* rail below the target, as the comparator will find it
-vbelow belowin 0 pwl(0 {vdd} 450n {vdd} 452n 0 7.5u 0 7.502u {vdd} 7.95u {vdd} 7.952u 0)
-xbelowbuf below belowin celldd 0 sg13g2_buf_1
+* rail below the target, as the comparator will find it: through the wake burst, and from 7.5 us
+* for three pulses, counted on HSON, since the first waits for the pacer, whose phase follows the corner
+vbelow belowin 0 pwl(0 {vdd} 450n {vdd} 452n 0 7.5u 0 7.502u {vdd})
+vcountrb countrbin 0 pwl(0 0 7.49u 0 7.492u {vdd})
+xcountrb countrb countrbin celldd 0 sg13g2_buf_1
+xcount1 q1 q1n hson one countrb celldd 0 sg13g2_dfrbp_1
+xcount2 q2 q2n hson q1 countrb celldd 0 sg13g2_dfrbp_1
+xcount3 q3 q3n hson q2 countrb celldd 0 sg13g2_dfrbp_1
+xbelowand below belowin q3n celldd 0 sg13g2_and2_1
 
 * comparator: the decision is taken at the clock's rising edge, done follows about 4 ns later
 * and falls with the clock
@@ -42,13 +48,12 @@ xdonedis donex zero cmpclk celldd 0 sg13g2_ebufn_2
 xdonebuf donedly donex celldd 0 sg13g2_buf_1
 xdone done cmpclk donedly celldd 0 sg13g2_and2_1
 
-* band comparators, clocked only while DVS is high: far (below the full threshold) until 7.7 us,
-* mid (below the half threshold) until 7.8 us; their decisions come about 10 ns after the clock,
-* later than the main comparator's, so the pulse must wait for them
-vfar farin 0 pwl(0 0 7.5u 0 7.502u {vdd} 7.7u {vdd} 7.702u 0)
-xfarbuf far farin celldd 0 sg13g2_buf_1
-vmid midin 0 pwl(0 0 7.5u 0 7.502u {vdd} 7.8u {vdd} 7.802u 0)
-xmidbuf mid midin celldd 0 sg13g2_buf_1
+* band comparators, clocked only while DVS is high: from 7.5 us far (below the full threshold) until
+* the first pulse and mid (below the half threshold) until the second, so the third is near; their
+* decisions come about 10 ns after the clock, later than the main comparator's, so the pulse must wait
+vband bandin 0 pwl(0 0 7.5u 0 7.502u {vdd})
+xfarand far bandin q1n celldd 0 sg13g2_and2_1
+xmidand mid bandin q2n celldd 0 sg13g2_and2_1
 xcmpfq cmpf cmpclkb far one celldd 0 sg13g2_dfrbpq_1
 xcmphq cmph cmpclkb mid one celldd 0 sg13g2_dfrbpq_1
 rdoneb cmpclkb donebx 50k
@@ -99,7 +104,7 @@ save v(pd) v(biasok) v(clk) v(dvs) v(det) v(below) v(cmpclk) v(cmp) v(done) v(hs
 + v(lson) v(zcd) v(pacerun) v(paceend) v(wake) v(ready) v(mode1) v(mode0)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xapg.busy) v(xapg.compare) v(vddsw)
 + v(cmpclkb) v(donef) v(doneh) v(cmpf) v(cmph)
-tran 0.1n 8.6u 0 0.2n
+tran 0.1n 11.1u 0 0.2n
 let vh = vddc/2
 let ton = 43
 let code = 32*(v(code5) gt vh) + 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
@@ -118,12 +123,12 @@ meas tran mode_pfm find mode at=1.95u
 
 * dvs with the detector low, then raised
 meas tran code_dvs find code at=2.2u
-meas tran mode_end find mode at=8.25u
+meas tran mode_end find mode at=10.5u
 
 * pulses under dvs take their code from the band decisions, and wait for them
 meas tran tpf when v(hson)=vh rise=1 td=7.5u
-meas tran tph when v(hson)=vh rise=1 td=7.72u
-meas tran tpq when v(hson)=vh rise=1 td=7.82u
+meas tran tph when v(hson)=vh rise=2 td=7.5u
+meas tran tpq when v(hson)=vh rise=3 td=7.5u
 let tcheck = tpf + 1n
 meas tran code_far find code at=$&tcheck
 let tcheck = tph + 1n
@@ -150,9 +155,9 @@ let end_compare_ns = 1e9*(tc2 - tend)
 let run_low_ns = 1e9*(trunon - trunoff)
 
 * power-down while the pacer runs
-meas tran tpace when v(pacerun)=vh rise=1 td=7.95u
-meas tran pacerun_pd_v max v(pacerun) from=8.4u to=8.6u
-meas tran vddsw_pd_v find v(vddsw) at=8.6u
+meas tran tpace when v(pacerun)=vh rise=1 td=$&tpq
+meas tran pacerun_pd_v max v(pacerun) from=10.9u to=11.1u
+meas tran vddsw_pd_v find v(vddsw) at=11.1u
 
 print ready_ns code_wake code_ready mode_pfm
 print code_dvs mode_end code_far code_mid code_near band_to_pulse_ns band_after_main_ns cmpclkb_idle_v

@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). The clean-clone `.ci/run` of cf965f9 (2026-12-23, schematic, figures under Results) finished every converter bench and the wake deck at every corner and mismatch sample, the dvfs run at ss_cold with 300 uA among them, and ended SIGNOFF OPEN (exit 0). dvfs_settle misses at 10 uA at tt and ss_cold and is in signoff/pending with those figures, beside the rows of the model, the logic benches and the flow that are not built yet.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within the bench's limit since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, so dvfs_settle stays in signoff/pending with its figures at tt and ff_hot, beside the band-comparator sigma rows, the one-shot's on-time at one crossing corner, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
 
 ## Block diagram
 
@@ -90,21 +90,21 @@ Figures below come from the schematic (transistors, no layout yet), from the cle
 | ripple (stretch) | at most 15 mV | 19.50, missed | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
-Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22:
+Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22, or on the date a row names:
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | switch and driver leakage from VIN, nA (leakage) | 0.78 | 0.013 | 81.3 | 10 (tt), 250 (ff_hot) |
 | control static current, all blocks, nA (leakage) | 39.6 | 21.2 | 320.3 | |
-| pacer idle, nA (leakage) | 0.09 | 0.01 | 1.51 | |
+| pacer idle, nA (leakage, 2026-12-23) | 0.079 | 0.0097 | 1.483 | |
 | one-shot idle, nA (leakage) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
 | zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |
 | largest voltage on a zcd sg13_lv device pair, V (zcd_block) | 1.272 | 1.166 | 1.408 | VDDL + 0.1 V |
 | zcd trip current, long low-side phase, mA (zcd_block) | 1.91 | -0.61 | 4.40 | within 5 mA of zero |
 | zcd trip current, half pulse of 12.6 mA, mA (zcd_block) | 1.26 | -1.16 | 2.68 | within 2 mA late |
-| one-shot on-time error at codes 4, 19, 40, % (oneshot_block) | -1.1 to 0.2 | 10.5 to 12.1 | -10.5 to -9.8 | within 15 |
-| pacer period, us (pacer_block) | 0.727 | 0.764 | 0.718 | 0.5 to 1 |
-| pacer current while running, uA (pacer_block) | 1.00 | 0.77 | 1.40 | at most 2 |
+| one-shot on-time error at codes 4, 19, 40, % (oneshot_block, 2026-12-23) | -1.1 to 0.2 | 10.5 to 12.1 | -10.5 to -9.9 | within 15 |
+| pacer period, us (pacer_block, 2026-12-23) | 1.402 | 1.713 | 1.243 | 1 to 2 |
+| pacer current while running, uA (pacer_block, 2026-12-23) | 0.645 | 0.482 | 0.824 | at most 1 |
 | READY after the decision that fires no pulse, ns (apg_block) | 0.47 | 0.77 | 0.32 | |
 
 The pulse path's cells (226.9 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot. The leakage figures are from `make leakage` after the pulse path gained its pacer pins, the zcd figures from zcd_block after the half-pulse repair.

@@ -9,8 +9,69 @@ The sign-off corners pair the slow process with the cold end and the low supplie
 | ss_fastrc | ss | bcs | 1.08 | 1.5 | 0 |
 | ff_slowrc | ff | wcs | 1.32 | 2.5 | 70 |
 
-All figures below are from the schematic.
+All figures below are from the schematic. The block benches ran on 2026-12-23 with the commands of `make crossings` (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`), one loop a corner, each run given `-j 1` and its own `--out` folder, with up to 14 runs sharing the 8 cores. The mismatch benches (sa_offset, sa_band_offset) ran with no samples, so they give the nominal part's offset and thresholds.
 
+## Every block bench at the crossings
+
+Targets are the first-cut targets of the block table in the plan (architecture, Blocks) and the project rows of bench/crossings.toml.
+
+| bench | figure | ss_hot_hivin | ff_hot_lowvin | ss_fastrc | ff_slowrc | target |
+|---|---|---|---|---|---|---|
+| bias_start | start-up to within 10%, us (startup_us) | 22.82 | 9.31 | 22.02 | 18.94 | at most 40 |
+| bias_start | reference current, nA (ibias_na) | 8.56 | 17.10 | 9.67 | 11.81 | |
+| bias_loop | loop gain | 0.338 | 0.362 | 0.375 | 0.315 | at most 0.7 |
+| ctdet_block | supply current, nA (i_na) | 31.4 | 66.5 | 34.6 | 47.6 | 30 at tt |
+| ctdet_block | guard band at codes 0, 7, 15, mV | 15.6, 30.4, 50.7 | 14.5, 29.4, 50.0 | 13.2, 25.1, 41.5 | 12.7, 27.0, 47.2 | 25 +/- 3 reachable |
+| ctdet_block | delay at code 7, us | 0.97 | 0.52 | 0.92 | 0.81 | at most 1.5 |
+| sa_comp_block | decision, ns (t_decide_ns) | 7.56 | 6.08 | 6.02 | 3.88 | at most 20 |
+| sa_comp_block | current at 32 kHz, nA (i_32k_na) | 12.8 | 35.4 | 11.4 | 43.0 | |
+| sa_offset | nominal offset, mV | 0.059 | -0.015 | -0.044 | 0.073 | |
+| sa_band_offset | full threshold at VREF 0.6, 0.8, 1.0 V, mV | 38.3, 38.9, 38.6 | 39.6, 39.9, 39.1 | 31.7, 32.8, 32.7 | 40.1, 41.2, 41.4 | 31 to 42 (band_full_corners) |
+| sa_band_offset | half threshold, mV | 7.01, 6.97, 6.62 | 7.40, 7.21, 6.66 | 6.00, 6.07, 5.80 | 7.40, 7.48, 7.21 | 5.1 to 8.4 (band_half_corners) |
+| sa_band_offset | slowest band decision, ns | 18.6 | 17.7 | 15.1 | 8.0 | at most 20 |
+| sa_band_offset | kickback, mV | 0.21 | 0.21 | 0.09 | 0.23 | within 0.5 |
+| oneshot_block | on-time error at codes 4, 19, 40, % | 14.3, **15.6**, **15.9** | -8.4, -8.6, -8.7 | -7.6, -8.5, -8.8 | 10.0, 12.9, 13.4 | within 15 |
+| oneshot_block | idle, nA (i_off_na) | 1.23 | 3.26 | 0.89 | 4.08 | |
+| zcd_block | trip, long phase and half pulse, mA | -1.11, 1.59 | 2.58, 1.89 | 0.13, 0.90 | 3.55, 0.97 | within 5 of zero |
+| zcd_block | largest voltage on an sg13_lv pair, V (lv_max_v) | 1.155 | 1.148 | 1.167 | 1.408 | VDDL + 0.1 V |
+| pacer_block | period, us (delay_us) | 1.651 | 1.202 | 1.303 | 1.658 | 1 to 2 |
+| pacer_block | running, uA | 0.466 | 0.643 | 0.570 | 0.713 | at most 1 |
+| lvshift_block | rise, fall, ns | 1.15, 0.83 | 1.55, 0.60 | 1.96, 0.83 | 0.73, 0.35 | at most 5 |
+| lvshift_block | VIN current with IN high, nA | 77.5 | 0.10 | 0.05 | 56.9 | (below) |
+| stage_block | dead time on, off, ns | 1.30, 1.47 | 2.59, 2.67 | 3.63, 3.56 | 1.02, 1.09 | 1 to 4 |
+| stage_block | on-resistance, high and low side, ohm | 0.555, 0.334 | 0.658, 0.501 | 0.810, 0.484 | 0.375, 0.291 | 0.6, 0.4 at VIN 1.8 V, tt |
+| apg_wake_forced | faults (wake_state_faults) | 0 | 0 | 0 | 0 | 0 |
+| apg_clock_phase | faults and runts over 43 phases | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+
+One figure misses: the one-shot runs 15.6% long at code 19 and 15.9% at code 40 at ss_hot_hivin (ss devices, wcs resistors and MIM, 70 C), against 12.1% at ss_cold (oneshot_block, `signoff sim signoff/huaca_rail.toml oneshot_block --corner tt,ss_cold,ff_hot`, 2026-12-23, schematic). It is listed in signoff/pending (oneshot_ton_crossing). Moving the nominal on-time down by 1% would bring it within 15% (ff_hot would go from -10.5 to about -11.4%), but it moves every pulse of every converter figure, so it was not made here. The full thresholds at ss_fastrc (31.7 mV) sit at the bottom of band_full_corners, since bcs resistors and ss devices both shorten the full pulse there.
+
+The detector's current above 30 nA at ff_hot_lowvin (66.5 nA) is leakage at 70 C; the quiescent row is judged at tt. The on-resistance target is at VIN 1.8 V and tt, and the crossings run at VIN 1.5 or 2.5 V.
+
+## Pulse path block bench
+
+From `signoff sim bench/crossings.toml apg_block --corner NAME` (its limit raised to 60 minutes), 2026-12-23, schematic, with up to 12 runs sharing the machine. The band decisions hold far until the first pulse after 7.5 us and mid until the second, so the three pulses must take the full code (43), the half code (21) and the quarter code (10), each only after its band decision.
+
+| corner | READY after the deciding comparison, ns | codes far, mid, near | band decision to HSON, ns | band after main, ns | paced period, ns |
+|---|---|---|---|---|---|
+| tt | 0.461 | 43, 21, 10 | 0.593 | 6.85 | 1,411 |
+| ss_hot_hivin | 0.744 | 43, 21, 10 | 0.950 | 7.05 | 1,639 |
+| ff_hot_lowvin | 0.453 | 43, 21, 10 | 0.595 | 6.90 | 1,207 |
+| ss_fastrc | 0.752 | 43, 21, 10 | 0.958 | 7.18 | 1,307 |
+| ff_slowrc | 0.314 | 43, 21, 10 | 0.413 | 6.69 | 1,657 |
+
+PACERUN stays below 0.2 mV after power-down at every corner, and the one-shot never ran while pacing (osrun_pace_v at most 0.39 mV). The bench pairs the first pacer end after 2 us with the second paced comparison, so at ss_hot_hivin and ff_slowrc, where a pacer end from the wake burst falls 1 ns before the first paced comparison, end_compare_ns and run_low_ns read one period (1,640 and 1,647 ns, 1,658 and 1,663 ns) instead of the 0.7 and 6.2 ns they read at the other corners; that is the bench's pairing, not the path. Before the bench counted pulses, its far and mid windows were fixed in time and the first band pulse, which waits for a pacer end, fell outside them at all four crossing corners (design notes).
+
+apg_wake_forced and apg_clock_phase counted no fault at the four crossing corners (table above), as at the sign-off corners (design notes, pulse path).
+
+## Converter runs outside CI
+
+| run | command | result |
+|---|---|---|
+| DVS held at 10 mA, VIN 1.5 V | `make dvfs-heavy` | had not finished after the bench's 90 minutes (2026-12-23, with up to 14 runs sharing the 8 cores); not recorded |
+| the whole converter at 5 mA with bursts | `make bursts` | had not finished after 90 minutes (same day and load); not recorded |
+| droop over 10 mismatch samples | `make droop-samples` | not run on the trimmed-part deck |
+
+All three stay in signoff/pending. The escalation that brings the full code back after consecutive fired fine pulses is not built, so at 10 mA the fine pulses alone carry the load.
 ## Pacing timer
 
 From `signoff sim ... pacer_block` at each corner, 2026-12-23. The target is a period of 1 to 2 us and at most 1 uA while running.
@@ -40,7 +101,3 @@ From `signoff sim ... lvshift_block`, 2026-12-23. The shifter drives the low-sid
 | ff_slowrc | 2.5 | 0.73 | 0.35 | 56.9 | 0.046 | 2.4e-8 |
 
 The VIN current with IN high is the supply-loss reset stack fighting the set pull-down. Its gates sit on VDDL and see VIN - VDDL, which is 0.9 V where the stack must reset (VIN 1.5 V, VDDL 0.6 V) and 1.42 V where it should be off (VIN 2.5 V, VDDL 1.08 V), so no gate on VDDL separates the two cases, and a detector referred to VSS would need a standing pull-up on VIN larger than the fight. The stack stays. A shifter is on only during its switch's phase of a pulse, 2 x 10 uA / Ipk of the time at a 10 uA load (5.7e-4 at VIN 1.5 V, 3.5e-4 at 2.5 V, from the code table's peak currents), so the fight averages at most 0.027 nA (ss_hot_hivin), against the 10 uA efficiency's 0.75 uW of static power. With the stack removed in a scratch copy, OUT stayed at 2.5 V with VDDL low (ff_slowrc), so the stack is what resets it.
-
-## Pulse path
-
-apg_wake_forced and apg_clock_phase counted no fault at the four crossing corners, as at the sign-off corners (design notes, pulse path).

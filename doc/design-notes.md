@@ -143,3 +143,10 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Converter runs paid about 180 s at tt before their window (operating point, VDDL ramp, BIAS_OK and a wake of two half pulses). They now start with VDDL and the SoC supply up and PD high, release PD at 0.2 us, and hold the rail 1 to 2 mV above VREF, so wake ends with one comparison that fires no pulse; the start costs about 70 s at tt (load300, 438 s of analysis before and 371 s after, the same efficiency within 0.01 points). With PD high the operating point converged by gmin or source stepping at tt and ff_hot and fell back to a transient operating point at ss_cold, where the logic is unpowered and clamped, and every later state check passed.
 - The droop bench trimmed a detector-only deck and stepped the converter, another mismatch draw. It now searches the trim in its own converter deck (alterparam and reset keep the sample's draw), forcing the rail through the threshold at 1 mV/us with the clock stopped, at 27 C and 1.2 V, then measures the same code at the corner and steps the load. With the rail force present at the operating point, source stepping failed at tt; the force now takes over from the start hold at 1 us. At tt the search took codes 7 (26.39 mV) and 6 (24.45 mV), the same code and guard band as the detector-only deck gave, and the step run gave 51.50 mV of droop.
 - Where a droop run spends its time (tt): each of the six pulses after the step about 4,000 accepted steps, and the detector's gain stage recovering through 0.2 to 0.7 VDDL under fine ticks about 9,000 steps with nothing switching. Narrowing that window to 0.4 to 0.65 VDDL and the switch-command windows from 45 to 30 ns cut the step run from 592 to 532 s with the same droop (51.50 and 51.49 mV). Not kept: it changes the governor, and the 10% does not pay for checking it at three step settings and every corner.
+
+## Droop, apg_block and the converter runs' cost (schematic, 2026-12-23, second set of scratch runs)
+
+- The droop deck trims, evaluates and steps one part in one ngspice process, with `alterparam` and `reset` between the runs. The co-simulated controller cannot run twice in a process: from the second run on, libvvp printed "This VVP simulation has already run and can not be reused", d_cosim saw 0 of its 14 inputs and 8 outputs, and the controller was dead for the corner run and the step run. At ss_cold the step run then waited in a futex with 3.8 CPU minutes used over 38 minutes, stopped by hand. The trim and corner runs stop the clock and force the rail, so bench/mc_cosim.sp now holds a stand-in of the controller's code path (mc_held = 1, smooth switches that give CODE = TON, TON / 2 in wake, and the band codes with DVS high, and MODE at pfm once WAKE falls) behind an `.if` in the subcircuit, which `reset` re-evaluates, and only the step run loads the co-simulation. A small deck confirmed that the co-simulation runs after a reset if no analysis ran it before. The stand-in has no device with a mismatch draw, so the transistors keep the instance order of the step run; the corner run gave the trim run's guard band to the last digit at tt (24.4541 mV in both).
+- With the controller alive the droop deck's operating point failed at ss_cold (gmin and source stepping and the transient operating point), as it did from a fresh load of the step-run deck, while the same deck with the 10 uA load switched on at READY converged by dynamic gmin stepping. The load now waits for the SoC supply and READY, as in load300 and dvfs. After the trim runs the corner run's transient operating point still failed at ss_cold with the stand-in (trim runs of 2 us in a scratch copy), and passed with a DC operating point first, whose solution starts the transient's; with it the corner run gave 24.10 mV at ss_cold, 24.45 mV at tt. The step run cannot take the same cure: a DC operating point before it is a second analysis, which started the co-simulation again and left the controller dead (runs at tt, ss_cold and ff_hot at tmax 70 ns and at tt and ss_cold at 49 and 91 ns), so the step run starts from its own transient operating point. A global rshunt of 1e12 ohm also let the corner run's operating point converge in a scratch copy; it was not kept, since it loads every node.
+- apg_block's band pulses: the bench raised DET and the band inputs at 7.5 us and expected the far, mid and near pulses within fixed windows of 200 and 100 ns, but with DVS held the first comparison after 7.5 us comes at the pacer's end, up to one period later, and at the four crossing corners no pulse fell inside the windows (tpf, tph and tpq found nothing). The bench now counts pulses on HSON with three flops from 7.5 us: far holds until the first pulse, mid until the second, and the rail reads below the target until the third. Power-down moved from 8.3 to 10.8 us and the run to 11.1 us.
+- Cost of dvfs with the band comparators (signoff sim dvfs --at iload=300u, up to 14 runs sharing the 8 cores): at tt the step took 26 pulses, 6 full and 20 fine, and the hold 16 more, one a paced comparison, since a quarter pulse of about 1 mV at VIN 1.8 V barely outruns the 0.9 mV that 300 uA drains in a 1.4 us pacer period; 3,855 s of analysis, settle 5.66 us, fine_mv 5.10, itrack_ua 10.8, idvs_ua 1,271. At ff_hot (VIN 2.5 V) 9 step pulses, 13 hold pulses, 2,360 s, settle 4.00 us, fine_mv 8.41. Both ss_cold runs (10 and 300 uA) had not finished after 80 minutes, and make dvfs-heavy and make bursts had not finished after 90. The attempts at the converter benches' cost, all recorded above: the start with the supplies ramped and PD high (438 to 371 s for load300 at tt, kept), an XSPICE square oscillator in place of d_osc (10 to 20% fewer steps, stopped with a step of 8.75e-20 s, not kept), narrower governor windows for the detector's recovery and the switch commands (592 to 532 s for a droop run, not kept, since it changes the governor), and trtol 7 (stopped, not kept). The pulse count itself is what the band design has to cut: the plan's about five fine pulses would make a dvfs run of some 10 governed pulses.
