@@ -42,8 +42,9 @@ tran 10n 200u 0 70n
 rusage time
 meas tran vdd_run find v(vsoc) at=20u
 let half = vdd_run/2
-meas tran tpd when v(pd)=$&half rise=1 from=1u
-meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1 from=1u
+* PD is high from the start until its release at 12 us, so the trigger's rise is the first after 13 us
+meas tran tpd when v(pd)=$&half rise=1 from=13u
+meas tran hs_at_pd find v(xdut.hson) when v(pd)=$&half rise=1 from=13u
 let tafter = tpd + 300e-9
 let tfrom = tpd + 50e-6
 let tto = tpd + 150e-6

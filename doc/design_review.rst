@@ -252,7 +252,7 @@ The converter decks were read and rerun at other conditions outside CI. The repa
      - With the pacer at 1 to 2 us the rail falls I T / C between paced comparisons, so the band holds only up to a load limit.
      - serious
      - The limit, C (10 mV - 3 sigma) / T_pace, about 1.6 mA, is in the README's pin table. make dvfs-heavy runs DVS held at 10 mA and VIN 1.5 V.
-     - make dvfs-heavy, recorded in doc/crossings.md.
+     - make dvfs-heavy: had not finished after 90 minutes (doc/crossings.md); the escalation to the full code after consecutive fine pulses is not built (dvfs_10ma_vin1v5 in signoff/pending).
    * - C4
      - The main comparator's 2.7 mV offset sigma left no room in the 10 mV band for the last fine pulse.
      - serious
@@ -266,13 +266,13 @@ The converter decks were read and rerun at other conditions outside CI. The repa
    * - C6
      - Every converter run paid a fixed start (operating point, VDDL ramp, BIAS_OK and a wake of half pulses) of 334 s at tt in dvfs, about a third of the CI's CPU.
      - serious
-     - Converter decks start with the supplies up and PD high, release PD at 0.2 us, and hold the rail just above VREF so that wake fires no pulse; the pacer runs at 1.2 to 1.7 us.
+     - Converter decks start from the trivial operating point, with VDDL and the SoC supply ramped from zero in 10 us and PD held high until 12 us (with the supplies up at time zero the operating point failed at ss_cold), and hold the rail just above VREF so that wake fires no pulse; the pacer runs at 1.2 to 1.7 us. The start costs about 70 s at tt in load300 (438 s of analysis before, 371 s after). The band's fine pulses then made dvfs dearer than the start saved: 3,855 s at tt with 300 uA, and at ss_cold it does not finish within the bench's limit (design notes; bench_cpu_time, dvfs_fine_pulses and dvfs_settle in signoff/pending).
      - CPU times in the README, from the CI run named there.
    * - C9
      - The pulse path's wake with forced wrong states and CLK32K edges across a burst were planned as whole-converter runs.
      - serious
      - Both are block benches of the pulse path (apg_wake_forced, apg_clock_phase). They found HSON and LSON rising at wake and a 156 ps metastability window; the pulse outputs are now clamped until BIAS_OK and a mutual-exclusion latch orders the clock edge against the idle level.
-     - rows wake_forced_states and clock_phase_sweep at every corner; make bursts (whole converter at 5 mA), recorded in doc/crossings.md.
+     - rows wake_forced_states and clock_phase_sweep at every corner, and at the four crossing corners (0 faults, doc/crossings.md); make bursts had not finished after 90 minutes (bursts_5ma in signoff/pending).
    * - C10
      - The converter decks repeated their surroundings, and the droop command bench carried its deck as a Python string.
      - minor
@@ -291,5 +291,5 @@ The converter decks were read and rerun at other conditions outside CI. The repa
    * - C13
      - The droop bench trimmed one mismatch draw and stepped another.
      - serious
-     - The trim is searched on the converter deck itself (alterparam and reset keep the draw), at 27 C and 1.2 V, then the same code is measured at the corner and the load stepped; the detector's trip after the step (det_trip_mv) is printed beside guard_mv.
-     - rows droop_mismatch and guard_band_mismatch; make droop-samples (10 samples), recorded in doc/crossings.md.
+     - The trim is searched on the converter deck itself (alterparam and reset keep the draw), at 27 C and 1.2 V, then the same code is measured at the corner and the load stepped; the detector's trip after the step (det_trip_mv) is printed beside guard_mv. The trim and corner runs use a stand-in of the controller, since the co-simulation runs once a process, and only the step run loads it.
+     - rows droop_mismatch and guard_band_mismatch (CI run in the README). droop at tt: guard_mv 24.45 mV, the trim run's to the last digit, det_trip_mv 33.21, droop 52.04 mV; ss_cold 24.10, 37.29 and 56.88 mV, the same within 0.01 mV at tmax 49 and 91 ns; ff_hot 28.81, 34.49 and 57.75 mV (signoff sim droop, 2026-12-23, schematic). make droop-samples has not been run (droop_10_samples in signoff/pending).

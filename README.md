@@ -63,31 +63,33 @@ While DVS is high each pulse takes its code from the comparison it follows. Two 
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of cf965f9 on 2026-12-23, which ran every row at its corners and samples; the run of 13eab87 the same day printed the same figures.
+Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 4a2821d on 2026-12-23 where a row names no other run. That run had not ended when these figures were taken from its finished benches; the rows it had not reached yet say so.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| quiescent | at most 100 nA | 66.4 | tt | transistors (idle) |
-| powerdown | at most 30 nA | 3.18 | tt | transistors (powerdown) |
-| efficiency_300u | at least 80% | 89.42 (tt), 89.92 (ss_cold), 86.35 (ff_hot) | all | transistors (load300) |
-| droop | at most 100 mV | 51.21 (tt), 55.82 (ss_cold), 57.65 (ff_hot), schematic | all | extracted core (droop) |
-| droop_mismatch | at most 100 mV | 39.30 to 58.75, schematic | tt, 5 samples | extracted core (droop) |
-| guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
-| guard_band_mismatch | 20 to 50 mV | 24.53 to 25.75 | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | 10 uA: 40, never within 10 mV (tt), 37.04 (ss_cold), 3.42 (ff_hot), missed, pending; 300 uA: 4.36 (tt), 6.33 (ss_cold), 3.34 (ff_hot) | all | transistors (dvfs) |
+| quiescent | at most 100 nA | 77.79 | tt | transistors (idle) |
+| powerdown | at most 30 nA | 3.18 (CI run of cf965f9, before the band comparators); this run's figure not read yet | tt | transistors (powerdown) |
+| efficiency_300u | at least 80% | 89.43 (tt), 89.93 (ss_cold), 86.30 (ff_hot) | all | transistors (load300) |
+| droop | at most 100 mV | 52.04 (tt), 56.88 (ss_cold), 57.75 (ff_hot), schematic | all | extracted core (droop) |
+| droop_mismatch | at most 100 mV | 50.63 to 52.70, schematic, each sample trimmed on its own draw | tt, 5 samples | extracted core (droop) |
+| guard_band | 20 to 50 mV | 24.45 (tt), 24.10 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
+| guard_band_mismatch | 20 to 50 mV | 24.02 to 25.99 | tt, 5 samples | transistors (droop) |
+| dvfs_settle | at most 25 us | 10 uA: 5.53 (tt), 4.28 (ff_hot); 300 uA: 5.66 (tt) and 4.00 us (ff_hot) in scratch runs of the same day; ss_cold does not finish within the bench's limit, so the row is pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
-| efficiency_mismatch | at least 80% | 89.25 to 89.47 | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | 0.030 (0.6 V), 0.092 (0.8 V), 0.222 (1.0 V) | tt | transistors (load300) |
-| regulation | at most 2% | tt as above; ss_cold 0.175, 0.087, 0.057; ff_hot 0.776, 0.274, 0.216 | all | transistors (load300) |
-| regulation_mismatch | at most 2% | 0.002 to 0.128 | tt, 5 samples | transistors (load300) |
-| wake_ready (project row) | at most 120 us | 15.69 (tt), 27.91 (ss_cold), 8.94 (ff_hot) | all | transistors (wake) |
-| bias_startup | at most 40 us | 10.2 to 33.1 (ss_cold worst) | all | transistors (bias_start) |
-| bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst) | all | transistors (bias_loop) |
+| efficiency_mismatch | at least 80% | 89.27 to 89.41 | tt, 5 samples | transistors (load300) |
+| regulation_tt | at most 2% | 0.037 (0.6 V), 0.047 (0.8 V), 0.105 (1.0 V) | tt | transistors (load300) |
+| regulation | at most 2% | tt as above; ss_cold 0.647 and ff_hot 0.275 at 0.8 V; 0.6 and 1.0 V at ss_cold and ff_hot not read yet | all | transistors (load300) |
+| regulation_mismatch | at most 2% | 0.078 to 0.204 | tt, 5 samples | transistors (load300) |
+| wake_ready (project row) | at most 120 us | 15.69 at tt (scratch run, 2026-12-23); this run's figures not read yet | all | transistors (wake) |
+| dvfs_settle_hivin (project row) | at most 25 us | 2.69 (scratch run, 2026-12-23); this run's figure not read yet | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
+| comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00 (scratch run, 2026-12-23) | tt, 30 samples | transistors (sa_offset) |
+| bias_startup | at most 40 us | 10.2 to 33.1 (ss_cold worst), CI run of cf965f9 | all | transistors (bias_start) |
+| bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst), CI run of cf965f9 | all | transistors (bias_loop) |
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | 19.50, missed | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 19.82, missed | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22, or on the date a row names:
@@ -118,7 +120,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of cf965f9 (8 cores, 2026-12-23) took 68.1 minutes and ended SIGNOFF OPEN (exit 0). CPU times from its ngspice logs ('Total analysis time', schematic): load300 487 to 612 s, idle 782 s, powerdown 1,082 s, wake 408 s (ff_hot), 545 s (tt) and 720 s (ss_cold), droop converter runs 538 to 1,206 s, dvfs 1,393 to 2,302 s (ss_cold at 300 uA the longest). The run of 13eab87 the same day took 73.3 minutes with two scratch runs sharing the machine for its first 17 minutes, and ended SIGNOFF FAIL because that commit had taken dvfs_settle off the pending list.
+A whole `bash .ci/run` on a clean clone of 4a2821d (8 cores, 2026-12-23), started at 21:16 UTC with the machine otherwise idle, had not ended 115 minutes later, when this was written: the two dvfs runs at ss_cold ran to that commit's 70-minute limit, and the project rows (wake, the ss-at-70-C reference step, the comparator and band offsets, the pulse-path cases) come last in the queue. CPU times from its ngspice logs ('Total analysis time', schematic): load300 590 to 776 s (671 s at tt), idle 1,124 s, powerdown 1,256 s, droop 793 to 1,257 s (848 s at tt), dvfs at 10 uA 2,080 s (tt) and 1,627 s (ff_hot). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending). Since that run the dvfs bench stops at 40 minutes, where dvfs_settle is pending anyway, and the ss-at-70-C reference step runs as its own bench (dvfs_hivin) with 60 minutes; no whole CI run has been made with those limits.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 
