@@ -68,18 +68,18 @@ Figures below come from the schematic (transistors, no layout yet), from the cle
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | quiescent | at most 100 nA | 77.79 | tt | transistors (idle) |
-| powerdown | at most 30 nA | 3.18 (CI run of cf965f9, before the band comparators); this run's figure not read yet | tt | transistors (powerdown) |
+| powerdown | at most 30 nA | 4.49, from the repaired bench (signoff sim powerdown --corner tt, 2026-12-23); the CI run of 4a2821d failed on the bench defect in doc/design-notes.md | tt | transistors (powerdown) |
 | efficiency_300u | at least 80% | 89.43 (tt), 89.93 (ss_cold), 86.30 (ff_hot) | all | transistors (load300) |
 | droop | at most 100 mV | 52.04 (tt), 56.88 (ss_cold), 57.75 (ff_hot), schematic | all | extracted core (droop) |
 | droop_mismatch | at most 100 mV | 50.63 to 52.70, schematic, each sample trimmed on its own draw | tt, 5 samples | extracted core (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.10 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
 | guard_band_mismatch | 20 to 50 mV | 24.02 to 25.99 | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | 10 uA: 5.53 (tt), 4.28 (ff_hot); 300 uA: 5.66 (tt) and 4.00 us (ff_hot) in scratch runs of the same day; ss_cold does not finish within the bench's limit, so the row is pending | all | transistors (dvfs) |
+| dvfs_settle | at most 25 us | 10 uA: 5.53 (tt), 4.28 (ff_hot); 300 uA: 4.00 (ff_hot, 2,512 s of analysis), and 5.66 at tt in a scratch run of the same day, since the CI run's tt run passed 60 minutes; ss_cold does not finish within the bench's limit, so the row is pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
 | efficiency_mismatch | at least 80% | 89.27 to 89.41 | tt, 5 samples | transistors (load300) |
 | regulation_tt | at most 2% | 0.037 (0.6 V), 0.047 (0.8 V), 0.105 (1.0 V) | tt | transistors (load300) |
-| regulation | at most 2% | tt as above; ss_cold 0.647 and ff_hot 0.275 at 0.8 V; 0.6 and 1.0 V at ss_cold and ff_hot not read yet | all | transistors (load300) |
+| regulation | at most 2% | tt as above; ss_cold 1.041, 0.647, 0.298; ff_hot 0.271, 0.275, 0.079 | all | transistors (load300) |
 | regulation_mismatch | at most 2% | 0.078 to 0.204 | tt, 5 samples | transistors (load300) |
 | wake_ready (project row) | at most 120 us | 15.69 at tt (scratch run, 2026-12-23); this run's figures not read yet | all | transistors (wake) |
 | dvfs_settle_hivin (project row) | at most 25 us | 2.69 (scratch run, 2026-12-23); this run's figure not read yet | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
@@ -120,7 +120,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 4a2821d (8 cores, 2026-12-23), started at 21:16 UTC with the machine otherwise idle, had not ended 115 minutes later, when this was written: the two dvfs runs at ss_cold ran to that commit's 70-minute limit, and the project rows (wake, the ss-at-70-C reference step, the comparator and band offsets, the pulse-path cases) come last in the queue. CPU times from its ngspice logs ('Total analysis time', schematic): load300 590 to 776 s (671 s at tt), idle 1,124 s, powerdown 1,256 s, droop 793 to 1,257 s (848 s at tt), dvfs at 10 uA 2,080 s (tt) and 1,627 s (ff_hot). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending). Since that run the dvfs bench stops at 40 minutes, where dvfs_settle is pending anyway, and the ss-at-70-C reference step runs as its own bench (dvfs_hivin) with 60 minutes; no whole CI run has been made with those limits.
+A whole `bash .ci/run` on a clean clone of 4a2821d (8 cores, 2026-12-23) started at 21:16 UTC with the machine otherwise idle. It had not ended 111 minutes later, when this was written. The two dvfs runs at ss_cold ran to that commit's 70-minute limit, and the project rows come last in the queue (wake, the reference step at ss and 70 C, the comparator and band offsets, the pulse-path cases). It also fails on the powerdown bench defect that has since been mended. CPU times from its ngspice logs ('Total analysis time', schematic): load300 590 to 776 s (671 s at tt), idle 1,124 s, powerdown 1,256 s, droop 793 to 1,257 s (848 s at tt), dvfs at 10 uA 2,080 s (tt) and 1,627 s (ff_hot). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending). Since that run the dvfs bench stops at 40 minutes, where dvfs_settle is pending anyway, and the ss-at-70-C reference step runs as its own bench (dvfs_hivin) with 60 minutes; no whole CI run has been made with those limits.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 

@@ -150,4 +150,4 @@ Failures met while building the first cut, each with its cause and the fix or th
 - With the controller alive the droop deck's operating point failed at ss_cold (gmin and source stepping and the transient operating point), as it did from a fresh load of the step-run deck, while the same deck with the 10 uA load switched on at READY converged by dynamic gmin stepping. The load now waits for the SoC supply and READY, as in load300 and dvfs. After the trim runs the corner run's transient operating point still failed at ss_cold with the stand-in (trim runs of 2 us in a scratch copy), and passed with a DC operating point first, whose solution starts the transient's; with it the corner run gave 24.10 mV at ss_cold, 24.45 mV at tt. The step run cannot take the same cure: a DC operating point before it is a second analysis, which started the co-simulation again and left the controller dead (runs at tt, ss_cold and ff_hot at tmax 70 ns and at tt and ss_cold at 49 and 91 ns), so the step run starts from its own transient operating point. A global rshunt of 1e12 ohm also let the corner run's operating point converge in a scratch copy; it was not kept, since it loads every node.
 - apg_block's band pulses: the bench raised DET and the band inputs at 7.5 us and expected the far, mid and near pulses within fixed windows of 200 and 100 ns, but with DVS held the first comparison after 7.5 us comes at the pacer's end, up to one period later, and at the four crossing corners no pulse fell inside the windows (tpf, tph and tpq found nothing). The bench now counts pulses on HSON with three flops from 7.5 us: far holds until the first pulse, mid until the second, and the rail reads below the target until the third. Power-down moved from 8.3 to 10.8 us and the run to 11.1 us.
 - Cost of dvfs with the band comparators (signoff sim dvfs --at iload=300u, up to 14 runs sharing the 8 cores): at tt the step took 26 pulses, 6 full and 20 fine, and the hold 16 more, one a paced comparison, since a quarter pulse of about 1 mV at VIN 1.8 V barely outruns the 0.9 mV that 300 uA drains in a 1.4 us pacer period; 3,855 s of analysis, settle 5.66 us, fine_mv 5.10, itrack_ua 10.8, idvs_ua 1,271. At ff_hot (VIN 2.5 V) 9 step pulses, 13 hold pulses, 2,360 s, settle 4.00 us, fine_mv 8.41. Both ss_cold runs (10 and 300 uA) had not finished after 80 minutes, and make dvfs-heavy and make bursts had not finished after 90. The attempts at the converter benches' cost, all recorded above: the start with the supplies ramped and PD high (438 to 371 s for load300 at tt, kept), an XSPICE square oscillator in place of d_osc (10 to 20% fewer steps, stopped with a step of 8.75e-20 s, not kept), narrower governor windows for the detector's recovery and the switch commands (592 to 532 s for a droop run, not kept, since it changes the governor), and trtol 7 (stopped, not kept). The pulse count itself is what the band design has to cut: the plan's about five fine pulses would make a dvfs run of some 10 governed pulses.
-- The powerdown bench failed in the clean-clone CI run of 4a2821d with "PD did not rise inside a high-side pulse": since the converter decks ramp the supplies with PD high, PD crosses half the supply during the ramp, at 5.0 us, and the bench took that crossing, measured from 1 us, for the trigger's rise. The bench now looks for PD's rise from 13 us, after its release at 12 us.
+- The powerdown bench failed in the clean-clone CI run of 4a2821d with "PD did not rise inside a high-side pulse": since the converter decks ramp the supplies with PD high, PD crosses half the supply during the ramp, at 5.0 us, and the bench took that crossing, measured from 1 us, for the trigger's rise. The bench now looks for PD's rise from 13 us, after its release at 12 us: PD rose at 37.25 us inside a high-side pulse, and the power-down current is 4.49 nA (signoff sim powerdown --corner tt, 2026-12-23, schematic, with the CI run sharing the machine).
