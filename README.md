@@ -63,7 +63,7 @@ While DVS is high each pulse takes its code from the comparison it follows. Two 
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 4a2821d on 2026-12-23 where a row names no other run. That run had not ended when these figures were taken from its finished benches; the rows it had not reached yet say so.
+Figures below come from the schematic (transistors, no layout yet), from the clean-clone `.ci/run` of 4a2821d on 2026-12-23 where a row names no other run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -81,11 +81,11 @@ Figures below come from the schematic (transistors, no layout yet), from the cle
 | regulation_tt | at most 2% | 0.037 (0.6 V), 0.047 (0.8 V), 0.105 (1.0 V) | tt | transistors (load300) |
 | regulation | at most 2% | tt as above; ss_cold 1.041, 0.647, 0.298; ff_hot 0.271, 0.275, 0.079 | all | transistors (load300) |
 | regulation_mismatch | at most 2% | 0.078 to 0.204 | tt, 5 samples | transistors (load300) |
-| wake_ready (project row) | at most 120 us | 15.69 at tt (scratch run, 2026-12-23); this run's figures not read yet | all | transistors (wake) |
-| dvfs_settle_hivin (project row) | at most 25 us | 2.69 (scratch run, 2026-12-23); this run's figure not read yet | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
-| comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00 (scratch run, 2026-12-23) | tt, 30 samples | transistors (sa_offset) |
-| bias_startup | at most 40 us | 10.2 to 33.1 (ss_cold worst), CI run of cf965f9 | all | transistors (bias_start) |
-| bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst), CI run of cf965f9 | all | transistors (bias_loop) |
+| wake_ready (project row) | at most 120 us | 15.70 (tt), 27.93 (ss_cold), 8.94 (ff_hot) | all | transistors (wake) |
+| dvfs_settle_hivin (project row) | at most 25 us | 2.69 | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
+| comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00, mean and 3 sigma | tt, 30 samples | transistors (sa_offset) |
+| bias_startup | at most 40 us | 10.16 to 33.08 (ss_cold worst) | all | transistors (bias_start) |
+| bias_loop | at most 0.7 | 0.338 to 0.364 (ff_hot worst) | all | transistors (bias_loop) |
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
@@ -120,7 +120,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 4a2821d (8 cores, 2026-12-23) started at 21:16 UTC with the machine otherwise idle. It had not ended 111 minutes later, when this was written. The two dvfs runs at ss_cold ran to that commit's 70-minute limit, and the project rows come last in the queue (wake, the reference step at ss and 70 C, the comparator and band offsets, the pulse-path cases). It also fails on the powerdown bench defect that has since been mended. CPU times from its ngspice logs ('Total analysis time', schematic): load300 590 to 776 s (671 s at tt), idle 1,124 s, powerdown 1,256 s, droop 793 to 1,257 s (848 s at tt), dvfs at 10 uA 2,080 s (tt) and 1,627 s (ff_hot). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending). Since that run the dvfs bench stops at 40 minutes, where dvfs_settle is pending anyway, and the ss-at-70-C reference step runs as its own bench (dvfs_hivin) with 60 minutes; no whole CI run has been made with those limits.
+A whole `bash .ci/run` on a clean clone of 4a2821d (8 cores, 2026-12-23, the machine otherwise idle but for one powerdown run in its last 30 minutes) took 113.1 minutes and ended SIGNOFF FAIL, on the powerdown bench alone, whose defect has since been mended (4.49 nA from the repaired bench, signoff sim at tt). The two dvfs runs at ss_cold ran to that commit's 70-minute limit, and the project rows come last in the queue. CPU times from its ngspice logs ('Total analysis time', schematic): load300 590 to 776 s (671 s at tt), idle 1,124 s, powerdown 1,256 s, droop 793 to 1,257 s (848 s at tt), dvfs at 10 uA 2,080 s (tt) and 1,627 s (ff_hot). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending). Since that run the dvfs bench stops at 40 minutes, where dvfs_settle is pending anyway, and the ss-at-70-C reference step runs as its own bench (dvfs_hivin) with 60 minutes; no whole CI run has been made with those limits.
 
 Other targets: `make leakage` (static current of every control block and of the switches at every corner), `make zcd-lv` (zero-current comparator at VIN 2.5 V and ff_hot), `make wake` (the wake deck at every corner).
 
