@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all mc test typical signoff leakage zcd-lv wake crossings droop-samples dvfs-heavy bursts clean
+.PHONY: all mc test typical signoff leakage zcd-lv wake crossings droop-samples dvfs-hivin dvfs-corners dvfs-heavy bursts clean
 
 all: build/mc/mc_cosim.vvp build/mc/mc_gates.sp
 
@@ -29,8 +29,9 @@ mc: all
 
 # the converter at one corner, all its benches' figures
 typical: all
-	for bench in load300 dvfs idle powerdown wake droop bias_start bias_loop; do \
+	for bench in load300 idle powerdown wake droop bias_start bias_loop; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	signoff sim $(CONFIG) dvfs_long --corner $(CORNER) --at iload=10u,300u
 
 # design-review runs, printed and recorded in doc/design_review.rst
 leakage:
@@ -52,6 +53,14 @@ crossings: all
 
 droop-samples: all
 	signoff sim $(CONFIG) droop --corner tt --samples 10
+
+# the dvfs deck with the minutes its runs take: CI stops its runs at 20 minutes
+dvfs-hivin: all
+	signoff sim $(CONFIG) dvfs_long --corner ss_cold --at temp=70 --at vin=2.5 --at iload=10u
+
+dvfs-corners: all
+	for corner in $(CORNERS); do for load in 10u 300u; do \
+	  signoff sim $(CONFIG) dvfs_long --corner $$corner --at iload=$$load || exit 1; done; done
 
 dvfs-heavy: all
 	signoff sim $(CONFIG) dvfs_heavy --corner tt --at iload=10m --at vin=1.5
