@@ -151,3 +151,11 @@ Failures met while building the first cut, each with its cause and the fix or th
 - apg_block's band pulses: the bench raised DET and the band inputs at 7.5 us and expected the far, mid and near pulses within fixed windows of 200 and 100 ns, but with DVS held the first comparison after 7.5 us comes at the pacer's end, up to one period later, and at the four crossing corners no pulse fell inside the windows (tpf, tph and tpq found nothing). The bench now counts pulses on HSON with three flops from 7.5 us: far holds until the first pulse, mid until the second, and the rail reads below the target until the third. Power-down moved from 8.3 to 10.8 us and the run to 11.1 us.
 - Cost of dvfs with the band comparators (signoff sim dvfs --at iload=300u, up to 14 runs sharing the 8 cores): at tt the step took 26 pulses, 6 full and 20 fine, and the hold 16 more, one a paced comparison, since a quarter pulse of about 1 mV at VIN 1.8 V barely outruns the 0.9 mV that 300 uA drains in a 1.4 us pacer period; 3,855 s of analysis, settle 5.66 us, fine_mv 5.10, itrack_ua 10.8, idvs_ua 1,271. At ff_hot (VIN 2.5 V) 9 step pulses, 13 hold pulses, 2,360 s, settle 4.00 us, fine_mv 8.41. Both ss_cold runs (10 and 300 uA) had not finished after 80 minutes, and make dvfs-heavy and make bursts had not finished after 90. The attempts at the converter benches' cost, all recorded above: the start with the supplies ramped and PD high (438 to 371 s for load300 at tt, kept), an XSPICE square oscillator in place of d_osc (10 to 20% fewer steps, stopped with a step of 8.75e-20 s, not kept), narrower governor windows for the detector's recovery and the switch commands (592 to 532 s for a droop run, not kept, since it changes the governor), and trtol 7 (stopped, not kept). The pulse count itself is what the band design has to cut: the plan's about five fine pulses would make a dvfs run of some 10 governed pulses.
 - The powerdown bench failed in the clean-clone CI run of 4a2821d with "PD did not rise inside a high-side pulse": since the converter decks ramp the supplies with PD high, PD crosses half the supply during the ramp, at 5.0 us, and the bench took that crossing, measured from 1 us, for the trigger's rise. The bench now looks for PD's rise from 13 us, after its release at 12 us: PD rose at 37.25 us inside a high-side pulse, and the power-down current is 4.49 nA (signoff sim powerdown --corner tt, 2026-12-23, schematic, with the CI run sharing the machine).
+
+## CI time (clean-clone CI runs of 2026-12-24, schematic)
+
+- A clean-clone `.ci/run` of 469853a (8adb5a6 with its configuration's entries in another order, the ss-at-70-C row ahead of wake among the project rows) ran 114.4 minutes on the otherwise idle machine and ended SIGNOFF OPEN. signoff starts runs in the order of the rows, the locked rows first: idle, powerdown, load300 and droop at once, the droop samples from 14 minutes, the six dvfs runs from 32 to 50 minutes, the load300 samples from 52 minutes and its regulation runs from 76 minutes, and the project rows only from 87 minutes, once every locked run had started. The ss-at-70-C reference step (dvfs_settle_hivin, then a project row) started first among them at 86.8 minutes and took 27.7 minutes (1,657 s of analysis), which set the run's end; wake took 11 to 16 minutes a corner, apg_clock_phase 10, the mismatch benches 1 to 3 minutes a run.
+- Wall time a run there: droop 24 to 38 minutes with its trim and corner runs (870 to 1,562 s in the analysis time that its log prints last), load300 9 to 19, dvfs 27 (ff_hot) and 37 minutes (tt) at 10 uA, and the four others stopped at the 40-minute limit, idle 25 and powerdown 28. Of some 690 CPU minutes in the locked rows' runs, dvfs took about 220 and gave two figures.
+- One trim run of the droop deck at tt, traced in a scratch copy: 12,705 steps to the detector's trip at 84.5 us, of which some 8,400 before 30 us (the supply ramp, PD's release and BIAS_OK under the governor's windows), about 500 through the forced ramp and 3,700 at the trip, 257 s with the CI run sharing the machine. The start, not the ramp, is most of a trim run, and each trim, corner and step run pays it again.
+- A landed CI run has taken about 10% longer than the same commit's clean-clone run here (4,517 s against 4,086 s for cf965f9), so 114.4 minutes would not have landed within 120. CI now stops every dvfs run at 20 minutes, where none finishes, and runs the ss-at-70-C step outside CI (make dvfs-hivin); the dvfs deck keeps a bench with 90 minutes for make typical, make dvfs-hivin and make dvfs-corners. dvfs_settle was already pending, and the crossing row's absence from CI is listed (dvfs_settle_hivin_ci). The cost itself is the governed pulses and the start every run repeats, which the band's fine-pulse count (dvfs_fine_pulses) and the start (bench_cpu_time) have to cut.
+- With those two changes a clean-clone `.ci/run` of c219945 (2026-12-24, the machine otherwise idle) took 97.1 minutes (5,824 s) and ended SIGNOFF OPEN, exit 0. The project rows started at 66 minutes, wake's three runs (11 to 17 minutes) among the first, and the mismatch benches' 69 short runs closed the run. Every row that both it and the run of 4a2821d measured has the same worst figure in both.
