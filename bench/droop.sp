@@ -2,7 +2,7 @@ droop: guard band trimmed on this part, then a 10 uA to 5 mA step just after a p
 .include bench/mc_cosim.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param supply_ramp = 10u
+.param supply_ramp = 2u
 .param t_release = 12u
 * rail a little above the reference, so the wake comparison fires no pulse and the first pfm pulse
 * comes within a few clock periods at 10 uA
@@ -13,7 +13,7 @@ droop: guard band trimmed on this part, then a 10 uA to 5 mA step just after a p
 .include bench/converter.sp
 
 vvref vrefsrc 0 {vref}
-vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
 
 * rail force for the trim, off in the step run
@@ -48,6 +48,8 @@ vgbench gbench 0 pwl(0 0 0.998u 0 0.9981u 1 1.05u 1 1.0501u 0)
 
 .control
 let vcorner = vddc
+* the corner's temperature, as the header's .temp sets it, before the trim runs set their own
+let tcorner = $temp
 let half = vcorner/2
 save v(vout) v(stepgo) v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(vsoc) v(stepramp)
 + v(xdut.lson) v(xdut.hson) v(xdut.cmp) v(xdut.det)
@@ -112,26 +114,33 @@ if bestguard < 20 | bestguard > 50
   quit 1
 end
 
-* the same code at the corner's supply and temperature
+* the same code at the corner's supply and temperature; where the corner is the trim's own 27 C and
+* 1.2 V, the trim run of that code is the corner run, which gave the same guard band to the last
+* digit at tt (24.4541 mV in both), so it is not run twice
 alterparam trim_code = $&best
 alterparam vdd = $&vcorner
-reset
-delete all
-* a DC operating point first, whose solution starts the transient's: after the trim runs the
-* transient's own operating point failed at ss_cold, where gmin and source stepping both failed
-op
-stop when v(xdut.det) > $&half
-tran 20n 130u 0 100n
-let tdet = -1
-meas tran tdet when v(xdut.det)=$&half rise=1 from=35u
-if tdet < 0
-  echo "Error: the detector did not trip at the corner"
-  quit 1
+if abs(tcorner - 27) < 0.01 & abs(vcorner - 1.2) < 1e-6
+  let guard_mv = bestguard
+  print guard_mv
+else
+  reset
+  delete all
+  * a DC operating point first, whose solution starts the transient's: after the trim runs the
+  * transient's own operating point failed at ss_cold, where gmin and source stepping both failed
+  op
+  stop when v(xdut.det) > $&half
+  tran 20n 130u 0 100n
+  let tdet = -1
+  meas tran tdet when v(xdut.det)=$&half rise=1 from=35u
+  if tdet < 0
+    echo "Error: the detector did not trip at the corner"
+    quit 1
+  end
+  meas tran vtrip find v(vout) at=tdet
+  let guard_mv = (0.8 - vtrip)*1e3
+  print guard_mv
+  destroy all
 end
-meas tran vtrip find v(vout) at=tdet
-let guard_mv = (0.8 - vtrip)*1e3
-print guard_mv
-destroy all
 
 * step run on the trimmed part
 alterparam trim_mode = 0
