@@ -2,13 +2,13 @@ bursts: the whole converter at 5 mA, where the detector paces the rail in bursts
 .include bench/mc_cosim.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 12u
 .param rail_start = {vref + 0.002}
 .include bench/converter.sp
 
 vvref vrefsrc 0 {vref}
-vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
 vgbench gbench 0 0
 

@@ -9,13 +9,9 @@
 
 * supplies, ramped from zero with PD held high, so the operating point is the trivial one
 * (with the supplies up it fell back to a transient operating point at ss_cold, which failed)
-* the ramp starts after the rail hold lets go at 1 us: a 2 us ramp from zero crossed the
-* controller's input threshold at that instant, and at ss_cold the co-simulation then stopped
-* on a time reversal
-.param ramp_start = 1.5u
 vvin vinsrc 0 {vin}
-vvddl vddlsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd})
-vsoc vsoc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd})
+vvddl vddlsrc 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})
+vsoc vsoc 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})
 xboard lx vout vin vddl vref vinsrc vddlsrc vrefsrc 0 board
 
 * pins

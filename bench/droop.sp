@@ -2,7 +2,7 @@ droop: guard band trimmed on this part, then a 10 uA to 5 mA step just after a p
 .include bench/mc_cosim.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 12u
 * rail a little above the reference, so the wake comparison fires no pulse and the first pfm pulse
 * comes within a few clock periods at 10 uA
@@ -13,7 +13,7 @@ droop: guard band trimmed on this part, then a 10 uA to 5 mA step just after a p
 .include bench/converter.sp
 
 vvref vrefsrc 0 {vref}
-vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
 
 * rail force for the trim, off in the step run

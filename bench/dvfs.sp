@@ -2,7 +2,7 @@ dvfs: reference step from 0.6 to 0.8 V with DVS raised, settling within 10 mV
 .include bench/mc_cosim.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 12u
 * rail a little above the low reference, so the wake comparison fires no pulse
 .param rail_start = 0.602
@@ -12,7 +12,7 @@ dvfs: reference step from 0.6 to 0.8 V with DVS raised, settling within 10 mV
 
 * stepped reference; DVS rises with the step and is held for t_hold
 vvref vrefsrc 0 pwl(0 0.6 {t_step} 0.6 {t_step + 100n} {vref})
-vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 pwl(0 0 {t_step} 0 {t_step + 3n} {vdd} {t_step + t_hold} {vdd} {t_step + t_hold + 3n} 0)
 vgbench gbench 0 pwl(0 0 {t_step - 2n} 0 {t_step - 1.9n} 1 {t_step + 100n} 1 {t_step + 100.1n} 0
 + {t_step + t_hold - 2n} 0 {t_step + t_hold - 1.9n} 1 {t_step + t_hold + 100n} 1 {t_step + t_hold + 100.1n} 0)

@@ -2,14 +2,14 @@ idle: quiescent current with the rail held 2% above the reference
 .include build/mc/mc_gates.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 12u
 .param rail_start = {1.02*vref}
 .include bench/converter.sp
 
 * reference, PD held high while the supplies ramp, DVS low
 vvref vrefsrc 0 {vref}
-vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
 vgbench gbench 0 0
 

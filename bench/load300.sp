@@ -1,7 +1,7 @@
 load300: efficiency, regulation and ripple at a 300 uA load
 .include bench/mc_cosim.sp
 .param clk_delay = 2u
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 12u
 * rail a little above the reference, so the wake comparison fires no pulse
 .param rail_start = {vref + 0.002}
@@ -9,7 +9,7 @@ load300: efficiency, regulation and ripple at a 300 uA load
 
 * reference, PD held high while the supplies ramp, DVS low
 vvref vrefsrc 0 {vref}
-vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
 vgbench gbench 0 0
 

@@ -2,7 +2,7 @@ powerdown: PD rises inside a high-side pulse of a 5 mA burst, then DVS toggles
 .include build/mc/mc_gates.sp
 .param vref = 0.8
 .param clk_delay = 2u
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 12u
 .param rail_start = {vref + 0.002}
 .include bench/converter.sp

@@ -3,13 +3,13 @@ wake: PD released with the rail at 0.98 of the reference, time to READY
 .param vref = 0.8
 .param clk_delay = 2u
 * VDDL and the SoC supply ramp with PD high, which then falls
-.param supply_ramp = 2u
+.param supply_ramp = 10u
 .param t_release = 15u
 .param rail_start = {0.98*vref}
 .include bench/converter.sp
 
 vvref vrefsrc 0 {vref}
-vpd pdsrc 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
+vpd pdsrc 0 pwl(0 0 {supply_ramp} {vdd} {t_release} {vdd} {t_release + 3n} 0)
 vdvs dvssrc 0 0
 vgbench gbench 0 0
 bload load 0 i = 0

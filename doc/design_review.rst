@@ -266,7 +266,7 @@ The converter decks were read and rerun at other conditions outside CI. The repa
    * - C6
      - Every converter run paid a fixed start (operating point, VDDL ramp, BIAS_OK and a wake of half pulses) of 334 s at tt in dvfs, about a third of the CI's CPU.
      - serious
-     - Converter decks start from the trivial operating point, with VDDL and the SoC supply ramped from zero over 2 us from 1.5 us (10 us until 2026-12-24) and PD held high until 12 us (with the supplies up at time zero the operating point failed at ss_cold), and hold the rail just above VREF so that wake fires no pulse; the pacer runs at 1.2 to 1.7 us. The start costs about 70 s at tt in load300 (438 s of analysis before, 371 s after). The band's fine pulses then made dvfs dearer than the start saved: 3,855 s at tt with 300 uA, and at ss_cold it does not finish within the bench's limit (design notes; bench_cpu_time, dvfs_fine_pulses and dvfs_settle in signoff/pending).
+     - Converter decks start from the trivial operating point, with VDDL and the SoC supply ramped from zero in 10 us and PD held high until 12 us (with the supplies up at time zero the operating point failed at ss_cold), and hold the rail just above VREF so that wake fires no pulse; the pacer runs at 1.2 to 1.7 us. The start costs about 70 s at tt in load300 (438 s of analysis before, 371 s after). The band's fine pulses then made dvfs dearer than the start saved: 3,855 s at tt with 300 uA, and at ss_cold it does not finish within the bench's limit (design notes; bench_cpu_time, dvfs_fine_pulses and dvfs_settle in signoff/pending).
      - CPU times in the README, from the CI run named there.
    * - C9
      - The pulse path's wake with forced wrong states and CLK32K edges across a burst were planned as whole-converter runs.

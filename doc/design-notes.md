@@ -163,6 +163,6 @@ Failures met while building the first cut, each with its cause and the fix or th
 ## The converter runs' start and the droop corner run (schematic, 2026-12-24)
 
 - Where the start of a converter run goes, from a scratch deck with load300's surroundings run to 36 us at tt (tmax 70 ns, `rusage all`): 13,781 accepted steps with the supplies ramped over 10 us, of which some 3,000 fall in the ramp (VDDL through 0.4 to 0.8 V under coarse ticks, and the cells' internal nodes following their supply), 1,150 at PD's release, 2,500 at BIAS_OK and the wake comparison, about 500 at each CLK32K edge with nothing else switching, and 4,500 in the first pulse. The approach of the reference's Schmitt node to BIAS_OK lies under fine ticks for only 170 ns (about 340 ticks), so narrower windows there would save little. The matrix load, that is the PSP103 evaluation, takes 155 of the 177 s of analysis. KLU in place of Sparse 1.3 gave 166 s against 172 s on the same deck, so the linear solver is not where the time goes, and it was not kept.
-- The supplies now ramp over 2 us. With the ramp from time zero, the scratch deck took 11,526 steps to 36 us against 13,781, with BIAS_OK 21 ns later and the same rail. At tt with tmax 70 ns, idle took 27,375 steps against 29,580 (77.788 nA against 77.789), powerdown 36,992 against 39,269 (4.492 nA in both), wake 17,683 against 19,953 (15.72 against 15.69 us) and load300 at VREF 0.8 V 31,637 against 33,858 (efficiency 89.435%, regulation 0.046%, ripple 19.82 mV). These runs used a first version of the ramp (`signoff sim` in scratch copies, with 8 to 11 runs sharing the 8 cores).
-- That version stopped at ss_cold with "time reversal in Icarus Shim VPI" at 1.0 us under all three step settings (49, 70 and 91 ns), where the ramp crossed the controller's input threshold at the instant the rail hold lets go. The ramp now starts at 1.5 us, after the hold. It still stopped at ss_cold at 2.50 us, the threshold crossing, while the static code and trim pins were ideal levels following the SoC supply instead of the SoC's buffer cells (tried to save 40 of the deck's 875 devices), because every such pin then crossed the threshold at the same instant. With the cells back, the start passed at ss_cold, tt and ff_hot at tmax 49, 70 and 91 ns to 50 us (BIAS_OK at 38.84, 26.76 and 20.20 us). The static pins keep their cells.
-- The droop deck measured its trimmed code a second time at the corner even where the corner is the trim's own 27 C and 1.2 V, which is every run at tt, the mismatch samples among them. There the trim run of that code now serves as the corner run (it gave the same guard band to the last digit before). A droop run at tt whose first trim code was the right one took 19.4 minutes with 10 runs sharing the 8 cores (trim code 6, guard band 24.45 mV, droop 52.04 mV).
+- A 2 us ramp from time zero was tried. The scratch deck then took 11,526 steps to 36 us against 13,781, with BIAS_OK 21 ns later and the same rail. At tt with tmax 70 ns, idle took 27,375 steps against 29,580 (77.788 nA against 77.789), powerdown 36,992 against 39,269 (4.492 nA in both), wake 17,683 against 19,953 (15.72 against 15.69 us) and load300 at VREF 0.8 V 31,637 against 33,858 (efficiency 89.435%, regulation 0.046%, ripple 19.82 mV), in scratch copies with 8 to 11 runs sharing the 8 cores.
+- At ss_cold that ramp stopped with "time reversal in Icarus Shim VPI" at 1.0 us under all three step settings (49, 70 and 91 ns), where the ramp crossed the controller's input threshold at the instant the rail hold lets go. Started at 1.5 us, after the hold, it still stopped at 2.50 us, the threshold crossing, while the static code and trim pins were ideal levels following the SoC supply instead of the SoC's buffer cells (tried to save 40 of the deck's 875 devices), because every such pin then crossed the threshold at the same instant. With the cells back, the start passed at ss_cold, tt and ff_hot at tmax 49, 70 and 91 ns to 50 us (BIAS_OK at 38.84, 26.76 and 20.20 us). In the clean-clone CI run of d411422, which had that ramp, the droop deck's corner run at ss_cold, which runs with tmax 100 ns after a DC operating point, stopped with "timestep too small" at 2.905 us, in the ramp, and the CI run was stopped. The supplies ramp over 10 us again, and the static pins keep their cells.
+- The droop deck measured its trimmed code a second time at the corner even where the corner is the trim's own 27 C and 1.2 V, which is every run at tt, the mismatch samples among them. There the trim run of that code now serves as the corner run (it gave the same guard band to the last digit before). A droop run at tt whose first trim code was the right one took 19.4 minutes with 10 runs sharing the 8 cores and the 2 us ramp above (trim code 6, guard band 24.45 mV, droop 52.04 mV).
