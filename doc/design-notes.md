@@ -167,3 +167,4 @@ Failures met while building the first cut, each with its cause and the fix or th
 - At ss_cold that ramp stopped with "time reversal in Icarus Shim VPI" at 1.0 us under all three step settings (49, 70 and 91 ns), where the ramp crossed the controller's input threshold at the instant the rail hold lets go. Started at 1.5 us, after the hold, it still stopped at 2.50 us, the threshold crossing, while the static code and trim pins were ideal levels following the SoC supply instead of the SoC's buffer cells (tried to save 40 of the deck's 875 devices), because every such pin then crossed the threshold at the same instant. With the cells back, the start passed at ss_cold, tt and ff_hot at tmax 49, 70 and 91 ns to 50 us (BIAS_OK at 38.84, 26.76 and 20.20 us). In the clean-clone CI run of d411422, which had that ramp, the droop deck's corner run at ss_cold, which runs with tmax 100 ns after a DC operating point, stopped with "timestep too small" at 2.905 us, in the ramp, and the CI run was stopped. The supplies ramp over 10 us again, and the static pins keep their cells.
 - The droop deck measured its trimmed code a second time at the corner even where the corner is the trim's own 27 C and 1.2 V, which is every run at tt, the mismatch samples among them. There the trim run of that code now serves as the corner run (it gave the same guard band to the last digit before). A droop run at tt whose first trim code was the right one took 19.4 minutes with 10 runs sharing the 8 cores and the 2 us ramp above (trim code 6, guard band 24.45 mV, droop 52.04 mV).
 - The one-shot's charging resistor was made 1.8% shorter (266 um of rppd), which held the on-time within 15% at every crossing corner (12.3 to 13.8% at ss_hot_hivin, -12.1 to -11.5% at ff_hot, -2.9 to -1.7% at tt; oneshot_block, 2026-12-24). In the clean-clone CI run of cf51959, which had it and the 10 us ramp, the droop deck's first trim run at tt stopped with "timestep too small" at 3.377 us, as VDDL entered the governor's 0.4 to 0.8 V window, under the trim runs' tmax of 100 ns. The same trim run had passed at every corner and sample without the change, so the trim runs' step setting lies outside what the governor was checked at (49, 70 and 91 ns), and the change was taken out until the trim runs are checked at three step settings. oneshot_ton_crossing stays in signoff/pending.
+- A clean-clone `.ci/run` of f65097e (2026-12-24, with a helper's block runs on 2 cores for its first 32 minutes) took 95.4 minutes (5,725 s) and ended SIGNOFF OPEN, exit 0. It ran no corner run for the droop runs at tt, and every droop and guard band figure matched the run of c219945 (droop 50.63 to 57.75 mV, guard band 24.02 to 28.81 mV, schematic).
