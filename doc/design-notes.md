@@ -168,3 +168,8 @@ Failures met while building the first cut, each with its cause and the fix or th
 - The droop deck measured its trimmed code a second time at the corner even where the corner is the trim's own 27 C and 1.2 V, which is every run at tt, the mismatch samples among them. There the trim run of that code now serves as the corner run (it gave the same guard band to the last digit before). A droop run at tt whose first trim code was the right one took 19.4 minutes with 10 runs sharing the 8 cores and the 2 us ramp above (trim code 6, guard band 24.45 mV, droop 52.04 mV).
 - The one-shot's charging resistor was made 1.8% shorter (266 um of rppd), which held the on-time within 15% at every crossing corner (12.3 to 13.8% at ss_hot_hivin, -12.1 to -11.5% at ff_hot, -2.9 to -1.7% at tt; oneshot_block, 2026-12-24). In the clean-clone CI run of cf51959, which had it and the 10 us ramp, the droop deck's first trim run at tt stopped with "timestep too small" at 3.377 us, as VDDL entered the governor's 0.4 to 0.8 V window, under the trim runs' tmax of 100 ns. The same trim run had passed at every corner and sample without the change, so the trim runs' step setting lies outside what the governor was checked at (49, 70 and 91 ns), and the change was taken out until the trim runs are checked at three step settings. oneshot_ton_crossing stays in signoff/pending.
 - A clean-clone `.ci/run` of f65097e (2026-12-24, with a helper's block runs on 2 cores for its first 32 minutes) took 95.4 minutes (5,725 s) and ended SIGNOFF OPEN, exit 0. It ran no corner run for the droop runs at tt, and every droop and guard band figure matched the run of c219945 (droop 50.63 to 57.75 mV, guard band 24.02 to 28.81 mV, schematic).
+
+## The band comparators' mismatch (schematic, 2026-12-24)
+
+- With 1/1 um pair fingers, 2/1 um latch NMOS and 1/1 um latch PMOS, the band thresholds' mismatch sigma was 1.17 mV (full) and 1.32 mV (half) over 30 samples at tt, over the 1.0 and 1.2 mV that band_full_corners and band_half_corners leave for 3 sigma (rows band_full_sigma and band_half_sigma). The pair and latch are now twice as wide at the same lengths, and the tail with them, so the current density is unchanged. The larger pair draws VREF further down before the full comparator decides, which added about 1 mV of threshold, so the dummy that repeats the extra fingers' drains on the VREF side has 1.9 um fingers, and the kickback capacitor grew from 1.35 to 1.82 um square. sa_band_offset over 30 samples at tt (`signoff sim signoff/huaca_rail.toml sa_band_offset --corner tt`): full sigma 0.845 mV, half 0.947 mV; full threshold 34.06 to 39.13 mV and half 3.70 to 9.39 mV at 3 sigma. Without mismatch: full 31.57 to 41.46 mV, half 5.41 to 7.75 mV, kickback -0.38 to +0.38 mV, slowest decision 10 mV from the trip 15.3 ns (ss_cold, VREF 1.0 V), over tt, ss_cold and ff_hot at VREF 0.6, 0.8 and 1.0 V; the crossings are in doc/crossings.md. The two band comparators' idle leakage rose from 0.79 to 0.97 nA at tt and from 24.4 to 26.4 nA at ff, 70 C (scratch run, leakage of the two instances).
+- At ss_cold the bench's operating point failed at isolated points of the trip search (VREF 0.8 and 1.0 V, gmin stepping, source stepping and the transient operating point all failed), with the old netlist as well as the new: with the supplies up at time zero, the band clock's AND2 with both inputs low, the comparators' done gates and their SR latches leave nodes that only leakage sets. The bench now ramps its supplies from zero in 5 ns and each trial starts from power-up; the first comparison at 20 ns sets every latch before the decision measured at 120 ns. With the old netlist at tt and VREF 0.8 V the new start gave the same full threshold (36.476 mV) and a half threshold 0.04 mV lower (6.660 against 6.699 mV), within the search's 0.05 mV resolution.
