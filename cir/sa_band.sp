@@ -1,26 +1,23 @@
 .subckt sa_band VDDL VSS CLK VOUT VREF CMP DONE fingers=75
 
-* input pair of 2/1 um fingers, 28 on vref and the instance's count on vout: with 1/1 um fingers the
-* thresholds' mismatch sigma was 1.17 and 1.32 mV, over the 1.0 and 1.2 mV the band's 3-sigma allowances leave
+* input pair of 1/1 um fingers, 28 on vref and the instance's count on vout
 * fingers sets the threshold: 75 for the full one, 33 for the half one
-xin1 pv VOUT tail VSS sg13_lv_nmos w={fingers*2u} l=1u ng={fingers} as={(floor(fingers/2)+1)*0.68p} ad={ceil(fingers/2)*0.68p} ps={(floor(fingers/2)+1)*4.68u} pd={ceil(fingers/2)*4.68u}
-xin2 pr VREF tail VSS sg13_lv_nmos w=56u l=1u ng=28 as=10.2p ad=9.52p ps=70.2u pd=65.52u
-xtail tail CLK VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; scaled with the pair, same current density
+xin1 pv VOUT tail VSS sg13_lv_nmos w={fingers*1u} l=1u ng={fingers} as={(floor(fingers/2)+1)*0.34p} ad={ceil(fingers/2)*0.34p} ps={(floor(fingers/2)+1)*2.68u} pd={ceil(fingers/2)*2.68u}
+xin2 pr VREF tail VSS sg13_lv_nmos w=28u l=1u ng=28 as=5.1p ad=4.76p ps=40.2u pd=37.52u
+xtail tail CLK VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * the threshold follows the current ratio only if both sides carry the same drain capacitance,
-* so an off short device repeats the extra fingers' drains on pr.
-* its fingers are 1.9 um, not 2 um. The larger pair pulls vref further down before the full one
-* decides, which adds about 1 mV of threshold, and the lighter pr takes that back
-xdum pr VSS tail VSS sg13_lv_nmos w={(fingers-28)*1.9u} l=0.13u ng={fingers-28} as={(floor((fingers-28)/2)+1)*0.646p} ad={ceil((fingers-28)/2)*0.646p} ps={(floor((fingers-28)/2)+1)*4.48u} pd={ceil((fingers-28)/2)*4.48u}
+* so an off short device repeats the extra fingers' drains on pr
+xdum pr VSS tail VSS sg13_lv_nmos w={(fingers-28)*1u} l=0.13u ng={fingers-28} as={(floor((fingers-28)/2)+1)*0.34p} ad={ceil((fingers-28)/2)*0.34p} ps={(floor((fingers-28)/2)+1)*2.68u} pd={ceil((fingers-28)/2)*2.68u}
 
 * kickback compensation: the clock edge lifts vref by about what the pair's channel then draws from it
-xkick CLK VREF cap_cmim w=1.82u l=1.82u
+xkick CLK VREF cap_cmim w=1.35u l=1.35u
 
 * regenerative latch
-xln1 outv outr pv VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; grown with the pair, its offset is about as large
-xln2 outr outv pr VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlp1 outv outr VDDL VDDL sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp2 outr outv VDDL VDDL sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xln1 outv outr pv VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xln2 outr outv pr VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlp1 outv outr VDDL VDDL sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlp2 outr outv VDDL VDDL sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * precharge
 xpc1 outv CLK VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -246,7 +246,7 @@ The converter decks were read and rerun at other conditions outside CI. The repa
    * - C2
      - A single full/fine threshold cannot suit every VIN: full pulses are 25 mV at VIN 1.8 V and 38 mV at ss, 70 C and VIN 2.5 V.
      - serious
-     - The full threshold is at least 28 mV below VREF at 3 sigma (rows band_full_threshold and band_full_corners), so the largest full pulse lands within VREF + 10 mV; the half threshold (rows band_half_threshold, band_half_corners) lets a half pulse land within the band; TON / 4 finishes the step. The band comparators' pairs and latches are twice as wide (2/1 um fingers), which holds their thresholds' mismatch sigma to 0.845 and 0.947 mV against the 1.0 and 1.2 mV that the corner rows leave for 3 sigma (rows band_full_sigma and band_half_sigma; sa_band_offset, 30 samples at tt, 2026-12-24).
+     - The full threshold is at least 28 mV below VREF at 3 sigma (rows band_full_threshold and band_full_corners), so the largest full pulse lands within VREF + 10 mV; the half threshold (rows band_half_threshold, band_half_corners) lets a half pulse land within the band; TON / 4 finishes the step.
      - make dvfs-hivin (ss at 70 C, VIN 2.5 V, 10 uA: settle 2.69 us, largest fine pulse 10.12 mV, over the band budget; doc/crossings.md) and dvfs at every corner, which print the pulse counts and the largest fine pulse of the finish. The ss-at-70-C step ran as a CI row until CI's time pushed it out (design notes).
    * - C3
      - With the pacer at 1 to 2 us the rail falls I T / C between paced comparisons, so the band holds only up to a load limit.

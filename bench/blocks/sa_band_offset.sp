@@ -2,20 +2,13 @@ sa_comp and the two band comparators on one vref: trip search of each, one misma
 
 .param vref=0.8 preset=0.12 full=75 half=33 main=0
 
-* supplies, the clock gates on their own, ramped from zero in 5 ns so that each trial starts from power-up:
-* with them up at the operating point, the band clock's AND2 (both inputs low) and the idle comparators
-* leave series nodes that only leakage sets and sr latches that can sit at mid-rail, and at ss_cold the
-* operating point failed at isolated points of the search (gmin and source stepping and the transient
-* operating point all failed). The first comparison at 20 ns sets every latch, so the decision measured
-* at 120 ns starts from the same state either way
-vddl vddl 0 pwl(0 0 5n {vdd})
-vclkdd clkdd 0 pwl(0 0 5n {vdd})
+* supplies, the clock gates on their own
+vddl vddl 0 {vdd}
+vclkdd clkdd 0 {vdd}
 
 * two comparisons a trial: the first sets the sr latches with vout moved by the preset, the second decides
 vclk clkin 0 pwl(0 0 20n 0 20.2n {vdd} 60n {vdd} 60.2n 0 120n 0 120.2n {vdd} 220n {vdd})
-* the band clock's enable, a level on the clock gates' supply chosen by vensel (1 on, 0 off)
-vensel ensel 0 1
-benable enable 0 v = v(ensel)*v(clkdd)
+venable enable 0 {vdd}
 xclkmain clkmain clkin clkdd clkdd 0 sg13g2_and2_1
 xclkband clkband clkin enable clkdd 0 sg13g2_and2_1
 
@@ -85,9 +78,9 @@ let target = 2 - 2*mainc
 * phases of a search: 0 and 1 the range ends, 2 bisection, 3 and 4 at 10 mV below and above the trip
 while target < 4
   if target = 0
-    alter vensel dc = 0
+    alter venable dc = 0
   else
-    alter vensel dc = 1
+    alter venable dc = vddc
   end
   if target < 2
     set outnet = cmpmain

@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the one-shot's on-time at one crossing corner, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the one-shot's on-time at one crossing corner, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
 
 ## Block diagram
 

@@ -9,7 +9,7 @@ The sign-off corners pair the slow process with the cold end and the low supplie
 | ss_fastrc | ss | bcs | 1.08 | 1.5 | 0 |
 | ff_slowrc | ff | wcs | 1.32 | 2.5 | 70 |
 
-All figures below are from the schematic. The block benches ran on 2026-12-23 with the commands of `make crossings` (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`), one loop a corner, each run given `-j 1` and its own `--out` folder, with up to 14 runs sharing the 8 cores. The mismatch benches (sa_offset, sa_band_offset) ran with no samples, so they give the nominal part's offset and thresholds. The rows marked 2026-12-24 are sa_band_offset's runs with the band comparators' pairs and latches twice as wide (2/1 um fingers) and the bench started from power-up, the same commands with up to 15 runs sharing the 8 cores.
+All figures below are from the schematic. The block benches ran on 2026-12-23 with the commands of `make crossings` (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`), one loop a corner, each run given `-j 1` and its own `--out` folder, with up to 14 runs sharing the 8 cores. The mismatch benches (sa_offset, sa_band_offset) ran with no samples, so they give the nominal part's offset and thresholds.
 
 ## Every block bench at the crossings
 
@@ -26,10 +26,10 @@ Targets are the first-cut targets of the block table in the plan (architecture, 
 | sa_comp_block | decision, ns (t_decide_ns) | 7.56 | 6.08 | 6.02 | 3.88 | at most 20 |
 | sa_comp_block | current at 32 kHz, nA (i_32k_na) | 12.8 | 35.4 | 11.4 | 43.0 | |
 | sa_offset | nominal offset, mV | 0.059 | -0.015 | -0.044 | 0.073 | |
-| sa_band_offset (2026-12-24) | full threshold at VREF 0.6, 0.8, 1.0 V, mV | 38.0, 38.7, 38.3 | 39.3, 39.7, 38.7 | 31.8, 33.0, 32.9 | 39.8, 40.9, 41.2 | 31 to 42 (band_full_corners) |
-| sa_band_offset (2026-12-24) | half threshold, mV | 7.01, 6.89, 6.39 | 7.44, 7.17, 6.43 | 6.15, 6.11, 5.68 | 7.44, 7.40, 7.01 | 5.1 to 8.4 (band_half_corners) |
-| sa_band_offset (2026-12-24) | slowest band decision 10 mV from the trip, ns | 18.6 | 17.6 | 15.3 | 7.9 | at most 20 |
-| sa_band_offset (2026-12-24) | kickback, largest of the three VREF, mV | 0.35 | 0.38 | -0.29 | 0.41 | within 0.5 |
+| sa_band_offset | full threshold at VREF 0.6, 0.8, 1.0 V, mV | 38.3, 38.9, 38.6 | 39.6, 39.9, 39.1 | 31.7, 32.8, 32.7 | 40.1, 41.2, 41.4 | 31 to 42 (band_full_corners) |
+| sa_band_offset | half threshold, mV | 7.01, 6.97, 6.62 | 7.40, 7.21, 6.66 | 6.00, 6.07, 5.80 | 7.40, 7.48, 7.21 | 5.1 to 8.4 (band_half_corners) |
+| sa_band_offset | slowest band decision, ns | 18.6 | 17.7 | 15.1 | 8.0 | at most 20 |
+| sa_band_offset | kickback, mV | 0.21 | 0.21 | 0.09 | 0.23 | within 0.5 |
 | oneshot_block | on-time error at codes 4, 19, 40, % | 14.3, **15.6**, **15.9** | -8.4, -8.6, -8.7 | -7.6, -8.5, -8.8 | 10.0, 12.9, 13.4 | within 15 |
 | oneshot_block | idle, nA (i_off_na) | 1.23 | 3.26 | 0.89 | 4.08 | |
 | zcd_block | trip, long phase and half pulse, mA | -1.11, 1.59 | 2.58, 1.89 | 0.13, 0.90 | 3.55, 0.97 | within 5 of zero |
