@@ -75,14 +75,21 @@ while more > 0.5
   option temp=27
   delete all
   stop when v(xdut.det) > 0.6
-  tran 20n 130u 0 100n
+  tran 20n 130u 0 70n
   let tdet = -1
   meas tran tdet when v(xdut.det)=0.6 rise=1 from=35u
   if tdet < 0
     echo "Error: the detector did not trip at trim code $&code"
     quit 1
   end
-  meas tran vtrip find v(vout) at=tdet
+  * the run stops on the trip, and a find at the run's last point fails as out of interval, which
+  * stopped a trim run at ff_hot (tmax 70 ns) whose crossing fell there: take that point's rail instead
+  let nlast = length(time) - 1
+  if tdet > time[nlast] - 1e-15
+    let vtrip = v(vout)[nlast]
+  else
+    meas tran vtrip find v(vout) at=tdet
+  end
   let guard = (0.8 - vtrip)*1e3
   echo "trim code $&code guard $&guard mV"
   let tried[code] = 1
@@ -129,14 +136,19 @@ else
   * transient's own operating point failed at ss_cold, where gmin and source stepping both failed
   op
   stop when v(xdut.det) > $&half
-  tran 20n 130u 0 100n
+  tran 20n 130u 0 70n
   let tdet = -1
   meas tran tdet when v(xdut.det)=$&half rise=1 from=35u
   if tdet < 0
     echo "Error: the detector did not trip at the corner"
     quit 1
   end
-  meas tran vtrip find v(vout) at=tdet
+  let nlast = length(time) - 1
+  if tdet > time[nlast] - 1e-15
+    let vtrip = v(vout)[nlast]
+  else
+    meas tran vtrip find v(vout) at=tdet
+  end
   let guard_mv = (0.8 - vtrip)*1e3
   print guard_mv
   destroy all

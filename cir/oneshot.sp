@@ -7,7 +7,7 @@ xrin2 rs RUN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 
 * timing ramp, rppd charging resistor
 xchs chg runb VDDL VDDL sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; long channel for leakage, 1 kohm is under 1% of the resistor
-xrch chg ramp VSS rppd w=0.5u l=271u b=0 m=1 ; 140 kohm, rc of one unit is 28 ns
+xrch chg ramp VSS rppd w=0.5u l=266u b=0 m=1 ; 137 kohm, a unit 1.8% short of 28 ns, which centres the error between ff_hot and ss at 70 C
 
 * ramp reset
 * the wide reset device is pulsed for about 10 ns after run falls, because its gate would

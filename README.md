@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the one-shot's on-time at one crossing corner, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
 
 ## Block diagram
 
@@ -104,7 +104,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | largest voltage on a zcd sg13_lv device pair, V (zcd_block) | 1.272 | 1.166 | 1.408 | VDDL + 0.1 V |
 | zcd trip current, long low-side phase, mA (zcd_block) | 1.91 | -0.61 | 4.40 | within 5 mA of zero |
 | zcd trip current, half pulse of 12.6 mA, mA (zcd_block) | 1.26 | -1.16 | 2.68 | within 2 mA late |
-| one-shot on-time error at codes 4, 19, 40, % (oneshot_block, 2026-12-23) | -1.1 to 0.2 | 10.5 to 12.1 | -10.5 to -9.9 | within 15 |
+| one-shot on-time error at codes 4, 19, 40, % (oneshot_block, 2026-12-24) | -2.9 to -1.7 | 8.6 to 10.1 | -12.1 to -11.5 | within 15 |
 | pacer period, us (pacer_block, 2026-12-23) | 1.402 | 1.713 | 1.243 | 1 to 2 |
 | pacer current while running, uA (pacer_block, 2026-12-23) | 0.645 | 0.482 | 0.824 | at most 1 |
 | READY after the decision that fires no pulse, ns (apg_block) | 0.47 | 0.77 | 0.32 | |

@@ -30,8 +30,8 @@ Targets are the first-cut targets of the block table in the plan (architecture, 
 | sa_band_offset | half threshold, mV | 7.01, 6.97, 6.62 | 7.40, 7.21, 6.66 | 6.00, 6.07, 5.80 | 7.40, 7.48, 7.21 | 5.1 to 8.4 (band_half_corners) |
 | sa_band_offset | slowest band decision, ns | 18.6 | 17.7 | 15.1 | 8.0 | at most 20 |
 | sa_band_offset | kickback, mV | 0.21 | 0.21 | 0.09 | 0.23 | within 0.5 |
-| oneshot_block | on-time error at codes 4, 19, 40, % | 14.3, **15.6**, **15.9** | -8.4, -8.6, -8.7 | -7.6, -8.5, -8.8 | 10.0, 12.9, 13.4 | within 15 |
-| oneshot_block | idle, nA (i_off_na) | 1.23 | 3.26 | 0.89 | 4.08 | |
+| oneshot_block (2026-12-24) | on-time error at codes 4, 19, 40, % | 12.3, 13.6, 13.8 | -10.0, -10.2, -10.3 | -9.2, -10.2, -10.5 | 8.1, 10.9, 11.3 | within 15 |
+| oneshot_block (2026-12-24) | idle, nA (i_off_na) | 1.23 | 3.26 | 0.89 | 4.06 | |
 | zcd_block | trip, long phase and half pulse, mA | -1.11, 1.59 | 2.58, 1.89 | 0.13, 0.90 | 3.55, 0.97 | within 5 of zero |
 | zcd_block | largest voltage on an sg13_lv pair, V (lv_max_v) | 1.155 | 1.148 | 1.167 | 1.408 | VDDL + 0.1 V |
 | pacer_block | period, us (delay_us) | 1.651 | 1.202 | 1.303 | 1.658 | 1 to 2 |
@@ -43,7 +43,7 @@ Targets are the first-cut targets of the block table in the plan (architecture, 
 | apg_wake_forced | faults (wake_state_faults) | 0 | 0 | 0 | 0 | 0 |
 | apg_clock_phase | faults and runts over 43 phases | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 
-One figure misses: the one-shot runs 15.6% long at code 19 and 15.9% at code 40 at ss_hot_hivin (ss devices, wcs resistors and MIM, 70 C), against 12.1% at ss_cold (oneshot_block, `signoff sim signoff/huaca_rail.toml oneshot_block --corner tt,ss_cold,ff_hot`, 2026-12-23, schematic). It is listed in signoff/pending (oneshot_ton_crossing). Moving the nominal on-time down by 1% would bring it within 15% (ff_hot would go from -10.5 to about -11.4%), but it moves every pulse of every converter figure, so it was not made here. The full thresholds at ss_fastrc (31.7 mV) sit at the bottom of band_full_corners, since bcs resistors and ss devices both shorten the full pulse there.
+The one-shot rows marked 2026-12-24 are from the same commands with its charging resistor 1.8% shorter (266 um of rppd), since with 271 um it ran 15.6% long at code 19 and 15.9% at code 40 at ss_hot_hivin (2026-12-23), over the block table's 15%; with 266 um the error is -2.9 to -1.7% at tt, 8.6 to 10.1% at ss_cold and -12.1 to -11.5% at ff_hot (`signoff sim signoff/huaca_rail.toml oneshot_block --corner NAME`, 2026-12-24, schematic), and every converter row was rerun with it in CI (README). The full thresholds at ss_fastrc (31.7 mV) sit at the bottom of band_full_corners, since bcs resistors and ss devices both shorten the full pulse there.
 
 The detector's current above 30 nA at ff_hot_lowvin (66.5 nA) is leakage at 70 C; the quiescent row is judged at tt. The on-resistance target is at VIN 1.8 V and tt, and the crossings run at VIN 1.5 or 2.5 V.
 

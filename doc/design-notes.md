@@ -175,3 +175,9 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Attempt 1, not kept: pair, latch and tail twice as wide at the same lengths (same current density), the dummy that repeats the extra fingers' drains on the VREF side with 1.9 um fingers (the larger pair draws VREF further down before the full comparator decides, about 1 mV of threshold, which the lighter dummy takes back), and the kickback capacitor 1.82 um square instead of 1.35. sa_band_offset over 30 samples at tt (`signoff sim signoff/huaca_rail.toml sa_band_offset --corner tt`): full sigma 0.845 mV, half 0.947 mV; full threshold 34.06 to 39.13 mV and half 3.70 to 9.39 mV at 3 sigma. Without mismatch, at tt, ss_cold and ff_hot and VREF 0.6, 0.8 and 1.0 V: full 31.57 to 41.46 mV, half 5.41 to 7.75 mV, kickback -0.38 to +0.38 mV, slowest decision 10 mV from the trip 15.3 ns. At the four crossings (`signoff sim bench/crossings.toml sa_band_offset --corner NAME --samples 0`): full 31.8 to 41.2 mV, half 5.68 to 7.44 mV, slowest decision 18.6 ns (ss_hot_hivin, VREF 1.0 V), kickback -0.29 to +0.41 mV, all within their rows. The two comparators' idle leakage rose from 0.79 to 0.97 nA at tt and from 24.4 to 26.4 nA at ff, 70 C (scratch run). In the clean-clone CI run of dfbaeda, which had it, the droop deck's step run at ss_cold stopped in its operating point: after the trim (code 6, 25.57 mV at 27 C) and the corner run (24.10 mV, as before), gmin stepping, source stepping and the transient operating point all failed, with every node of the macro NaN, the OSDI divergence of shared/tool-notes.md. The step run cannot take a DC operating point first, as the corner run does, because the co-simulation runs only once a process. The other runs that had started (idle, powerdown, load300 at the three corners, droop at tt and ff_hot and its first samples) had shown no error when that CI run was stopped; they had not finished. The resize was taken out, and the sigma rows stay pending with its figures.
 - The bench's own operating point failed at ss_cold at isolated points of the trip search with the resize (VREF 0.8 and 1.0 V), where the supplies are up at time zero and the idle clock gates' and comparators' series nodes are set only by leakage. Starting each trial from power-up (supplies ramped from zero in 5 ns, the first comparison at 20 ns setting every latch) passed all nine corner runs and all thirty samples with the resize, and with the present netlist gave the same full threshold at tt and VREF 0.8 V (36.476 mV) and a half threshold 0.04 mV lower, within the search's 0.05 mV resolution; but with the present netlist it stopped with "timestep too small" at 31.3 ns, inside the first comparison, at ff_hot and VREF 1.0 V, just past the bench's fine breakpoints (19.9 to 30.3 ns). The bench was left as it was (sa_band_offset_op in signoff/pending).
 - A next attempt has to carry the droop step run's operating point at ss_cold with the netlist changed, for instance by starting that run with VIN ramped as well, so that the operating point at time zero has every supply at zero, checked on every converter deck at every corner before a CI run.
+
+## The droop deck's trim runs at three step settings, and the one-shot's resistor again (schematic, 2026-12-24)
+
+- The droop deck's trim and corner runs had a tmax of 100 ns, outside the 49 to 91 ns at which the governor was checked, and with the one-shot's resistor 1.8% shorter the first trim run at tt stopped there (clean-clone CI run of cf51959). They now run at 70 ns, as the step run does. With the 266 um resistor the whole droop deck was run at tmax 49, 70 and 91 ns for the trim and corner runs, at tt, ss_cold and ff_hot (`signoff sim signoff/huaca_rail.toml droop --corner NAME --samples 0`, nine scratch copies, 9 to 12 runs sharing the 8 cores). Every run simulated through its trim, corner and step runs. All three settings gave the same figures to 0.1 uV: trim code 6 at tt and ss_cold, 7 at ff_hot; guard band 24.454 (tt), 24.099 (ss_cold) and 28.809 mV (ff_hot); droop 51.39, 56.21 and 56.94 mV; the detector's trip after the step 33.21, 37.29 and 34.48 mV. With 271 um the droop was 52.04, 56.88 and 57.75 mV (README).
+- Two of the nine runs (ff_hot at 70 ns, in a trim run; ss_cold at 49 ns, in the corner run) lost the guard band to the measurement, not the simulation: each run stops on the detector's trip, and where the crossing fell on the run's last point, `meas find at` refused it as out of interval (ngspice refuses the last point itself, tried on an RC deck). The deck now takes that point's rail there. Rerun with it, ff_hot at 70 ns gave the figures above, and ss_cold at 49 ns gave a guard band of 24.0990 mV from the last point, against 24.0989 mV from the interpolated crossing at the other settings.
+- The one-shot's on-time error with 266 um (`signoff sim ... oneshot_block`, 2026-12-24): -2.9 to -1.7% at tt, 8.6 to 10.1% at ss_cold, -12.1 to -11.5% at ff_hot, and at the crossings 12.3 to 13.8% (ss_hot_hivin), -10.0 to -10.3% (ff_hot_lowvin), -9.2 to -10.5% (ss_fastrc) and 8.1 to 11.3% (ff_slowrc), all within 15% (doc/crossings.md). oneshot_ton_crossing leaves signoff/pending.
