@@ -63,25 +63,25 @@ While DVS is high each pulse takes its code from the comparison it follows. Two 
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), where a row names no other run. Each row's worst figure is from the clean-clone `.ci/run` of c219945 on 2026-12-24, and where the clean-clone run of 4a2821d on 2026-12-23 measured the row too it gave the same worst figure; the figures at the other corners and samples are from that run.
+Figures below come from the schematic (transistors, no layout yet), where a row names no other run. Each row's figures are from the clean-clone `.ci/run` of 13ec423 on 2026-12-24, whose one-shot has the 266 um charging resistor, where a row names no other run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | quiescent | at most 100 nA | 77.79 | tt | transistors (idle) |
 | powerdown | at most 30 nA | 4.49 | tt | transistors (powerdown) |
-| efficiency_300u | at least 80% | 89.43 (tt), 89.93 (ss_cold), 86.30 (ff_hot) | all | transistors (load300) |
-| droop | at most 100 mV | 52.04 (tt), 56.88 (ss_cold), 57.75 (ff_hot), schematic | all | extracted core (droop) |
-| droop_mismatch | at most 100 mV | 50.63 to 52.70, schematic, each sample trimmed on its own draw | tt, 5 samples | extracted core (droop) |
+| efficiency_300u | at least 80% | 89.34 (tt), 89.87 (ss_cold), 86.14 (ff_hot) | all | transistors (load300) |
+| droop | at most 100 mV | 51.39 (tt), 56.21 (ss_cold), 56.94 (ff_hot) | all | transistors (droop) |
+| droop_mismatch | at most 100 mV | 50.01 to 52.08, each sample trimmed on its own draw | tt, 5 samples | transistors (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.10 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
 | guard_band_mismatch | 20 to 50 mV | 24.02 to 25.99 | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | not measured in CI, which stops every dvfs run at 20 minutes. 10 uA: 5.53 (tt), 4.28 (ff_hot) in the clean-clone CI run of 469853a, whose dvfs runs had 40 minutes; 300 uA: 4.00 (ff_hot, 2,512 s of analysis, CI run of 4a2821d) and 5.66 (tt, scratch run of 2026-12-23); ss_cold has not finished within 80 minutes, so the row is pending | all | transistors (dvfs) |
+| dvfs_settle | at most 25 us | not measured in CI, which stops every dvfs run at 20 minutes. 10 uA: 5.53 (tt), 4.28 (ff_hot) in the clean-clone CI run of 469853a, whose dvfs runs had 40 minutes; 300 uA: 4.00 (ff_hot, 2,512 s of analysis, CI run of 4a2821d) and 5.66 (tt, scratch run of 2026-12-23); ss_cold has not finished within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores (dvfs_long with 180 minutes in a scratch copy, 2026-12-24), so the row is pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
-| efficiency_mismatch | at least 80% | 89.27 to 89.41 | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | 0.037 (0.6 V), 0.047 (0.8 V), 0.105 (1.0 V) | tt | transistors (load300) |
-| regulation | at most 2% | tt as above; ss_cold 1.041, 0.647, 0.298; ff_hot 0.271, 0.275, 0.079 | all | transistors (load300) |
-| regulation_mismatch | at most 2% | 0.078 to 0.204 | tt, 5 samples | transistors (load300) |
-| wake_ready (project row) | at most 120 us | 15.70 (tt), 27.93 (ss_cold), 8.94 (ff_hot) | all | transistors (wake) |
+| efficiency_mismatch | at least 80% | 89.16 to 89.38 | tt, 5 samples | transistors (load300) |
+| regulation_tt | at most 2% | 0.090 (0.6 V), 0.086 (0.8 V), 0.134 (1.0 V) | tt | transistors (load300) |
+| regulation | at most 2% | tt as above; ss_cold 1.093, 0.772, 0.405; ff_hot 0.155, 0.174, 0.029 | all | transistors (load300) |
+| regulation_mismatch | at most 2% | 0.084 to 0.177 | tt, 5 samples | transistors (load300) |
+| wake_ready (project row) | at most 120 us | 15.69 (tt), 27.91 (ss_cold), 8.93 (ff_hot) | all | transistors (wake) |
 | dvfs_settle_hivin (make dvfs-hivin, outside CI) | at most 25 us | 2.69, as a CI row in the clean-clone CI run of 469853a | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
 | comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00, mean and 3 sigma | tt, 30 samples | transistors (sa_offset) |
 | bias_startup | at most 40 us | 10.16 to 33.08 (ss_cold worst) | all | transistors (bias_start) |
@@ -89,7 +89,7 @@ Figures below come from the schematic (transistors, no layout yet), where a row 
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | 19.82, missed | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 21.06, missed | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22, or on the date a row names:
@@ -120,7 +120,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of c219945 (8 cores, 2026-12-24, the machine otherwise idle) took 97.1 minutes (5,824 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed. Its dvfs runs stop at 20 minutes, where none finishes, and the reference step at ss, 70 C and VIN 2.5 V runs outside CI (`make dvfs-hivin`): the clean-clone run of 469853a, which still ran both, took 114.4 minutes, and a landed run has taken about 10% longer than the same commit's clean-clone run here. signoff starts runs in the order of the rows, the locked rows first, so the project rows started 66 minutes into the run of c219945 and 87 minutes into that of 469853a (doc/design-notes.md, CI time). Wall time a run in the run of c219945: droop 25 to 33 minutes with its trim runs, load300 11 to 15, idle 20, powerdown 23, wake 11 to 17; load300 at tt took 749 s of analysis there. CPU times from the run of 469853a ('Total analysis time', schematic): load300 582 to 1,186 s (934 s at tt), dvfs at 10 uA 2,236 s (tt) and 1,624 s (ff_hot), the ss-at-70-C step 1,657 s. The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
+A whole `bash .ci/run` on a clean clone of 13ec423 (8 cores, 2026-12-24) took 105.8 minutes (6,349 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed; two scratch dvfs runs at ss_cold shared the machine for its first 56 minutes and a droop run for its first 20, so the figure is high. A whole `bash .ci/run` on a clean clone of c219945 (8 cores, 2026-12-24, the machine otherwise idle) took 97.1 minutes (5,824 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed. Its dvfs runs stop at 20 minutes, where none finishes, and the reference step at ss, 70 C and VIN 2.5 V runs outside CI (`make dvfs-hivin`): the clean-clone run of 469853a, which still ran both, took 114.4 minutes, and a landed run has taken about 10% longer than the same commit's clean-clone run here. signoff starts runs in the order of the rows, the locked rows first, so the project rows started 66 minutes into the run of c219945 and 87 minutes into that of 469853a (doc/design-notes.md, CI time). Wall time a run in the run of c219945: droop 25 to 33 minutes with its trim runs, load300 11 to 15, idle 20, powerdown 23, wake 11 to 17; load300 at tt took 749 s of analysis there. CPU times from the run of 469853a ('Total analysis time', schematic): load300 582 to 1,186 s (934 s at tt), dvfs at 10 uA 2,236 s (tt) and 1,624 s (ff_hot), the ss-at-70-C step 1,657 s. The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
 
 `make dvfs-hivin` and `make dvfs-corners` run the dvfs deck with 90 minutes a run (bench dvfs_long), and `make typical` runs it at 10 and 300 uA.
 

@@ -178,6 +178,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 ## The droop deck's trim runs at three step settings, and the one-shot's resistor again (schematic, 2026-12-24)
 
-- The droop deck's trim and corner runs had a tmax of 100 ns, outside the 49 to 91 ns at which the governor was checked, and with the one-shot's resistor 1.8% shorter the first trim run at tt stopped there (clean-clone CI run of cf51959). They now run at 70 ns, as the step run does. With the 266 um resistor the whole droop deck was run at tmax 49, 70 and 91 ns for the trim and corner runs, at tt, ss_cold and ff_hot (`signoff sim signoff/huaca_rail.toml droop --corner NAME --samples 0`, nine scratch copies, 9 to 12 runs sharing the 8 cores). Every run simulated through its trim, corner and step runs. All three settings gave the same figures to 0.1 uV: trim code 6 at tt and ss_cold, 7 at ff_hot; guard band 24.454 (tt), 24.099 (ss_cold) and 28.809 mV (ff_hot); droop 51.39, 56.21 and 56.94 mV; the detector's trip after the step 33.21, 37.29 and 34.48 mV. With 271 um the droop was 52.04, 56.88 and 57.75 mV (README).
+- The droop deck's trim and corner runs had a tmax of 100 ns, outside the 49 to 91 ns at which the governor was checked, and with the one-shot's resistor 1.8% shorter the first trim run at tt stopped there (clean-clone CI run of cf51959). They now run at 70 ns, as the step run does. With the 266 um resistor the whole droop deck was run at tmax 49, 70 and 91 ns for the trim and corner runs, at tt, ss_cold and ff_hot (`signoff sim signoff/huaca_rail.toml droop --corner NAME --samples 0`, nine scratch copies, 9 to 12 runs sharing the 8 cores). Every run simulated through its trim, corner and step runs. All three settings gave the same figures to 0.1 uV: trim code 6 at tt and ss_cold, 7 at ff_hot; guard band 24.454 (tt), 24.099 (ss_cold) and 28.809 mV (ff_hot); droop 51.39, 56.21 and 56.94 mV; the detector's trip after the step 33.21, 37.29 and 34.48 mV. With 271 um the droop was 52.04, 56.88 and 57.75 mV (clean-clone CI run of c219945).
 - Two of the nine runs (ff_hot at 70 ns, in a trim run; ss_cold at 49 ns, in the corner run) lost the guard band to the measurement, not the simulation: each run stops on the detector's trip, and where the crossing fell on the run's last point, `meas find at` refused it as out of interval (ngspice refuses the last point itself, tried on an RC deck). The deck now takes that point's rail there. Rerun with it, ff_hot at 70 ns gave the figures above, and ss_cold at 49 ns gave a guard band of 24.0990 mV from the last point, against 24.0989 mV from the interpolated crossing at the other settings.
 - The one-shot's on-time error with 266 um (`signoff sim ... oneshot_block`, 2026-12-24): -2.9 to -1.7% at tt, 8.6 to 10.1% at ss_cold, -12.1 to -11.5% at ff_hot, and at the crossings 12.3 to 13.8% (ss_hot_hivin), -10.0 to -10.3% (ff_hot_lowvin), -9.2 to -10.5% (ss_fastrc) and 8.1 to 11.3% (ff_slowrc), all within 15% (doc/crossings.md). oneshot_ton_crossing leaves signoff/pending.
+- A clean-clone `.ci/run` of 13ec423, which has the 266 um resistor and the droop deck at tmax 70 ns, took 105.8 minutes (6,349 s) and ended SIGNOFF OPEN, exit 0, with two scratch dvfs runs at ss_cold on 2 cores for its first 56 minutes and a droop run for its first 20. Every droop run finished: droop 51.39 (tt), 56.21 (ss_cold), 56.94 mV (ff_hot), the scratch runs' figures to the digit, and 50.01 to 52.08 mV over the five samples, guard band 24.02 to 28.81 mV as before. load300 gave efficiency 86.14 to 89.87% and regulation within 1.09%; ripple at tt went from 19.82 to 21.06 mV (stretch row, missed before and after).
