@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores, since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
 
 ## Block diagram
 
@@ -99,7 +99,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | switch and driver leakage from VIN, nA (leakage) | 0.78 | 0.013 | 81.3 | 10 (tt), 250 (ff_hot) |
 | control static current, all blocks, nA (leakage) | 39.6 | 21.2 | 320.3 | |
 | pacer idle, nA (leakage, 2026-12-23) | 0.079 | 0.0097 | 1.483 | |
-| one-shot idle, nA (leakage) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
+| one-shot idle, nA (leakage, with the 271 um charging resistor) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
 | zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |
 | largest voltage on a zcd sg13_lv device pair, V (zcd_block) | 1.272 | 1.166 | 1.408 | VDDL + 0.1 V |
 | zcd trip current, long low-side phase, mA (zcd_block) | 1.91 | -0.61 | 4.40 | within 5 mA of zero |
@@ -120,7 +120,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 13ec423 (8 cores, 2026-12-24) took 105.8 minutes (6,349 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed; two scratch dvfs runs at ss_cold shared the machine for its first 56 minutes and a droop run for its first 20, so the figure is high. A whole `bash .ci/run` on a clean clone of c219945 (8 cores, 2026-12-24, the machine otherwise idle) took 97.1 minutes (5,824 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed. Its dvfs runs stop at 20 minutes, where none finishes, and the reference step at ss, 70 C and VIN 2.5 V runs outside CI (`make dvfs-hivin`): the clean-clone run of 469853a, which still ran both, took 114.4 minutes, and a landed run has taken about 10% longer than the same commit's clean-clone run here. signoff starts runs in the order of the rows, the locked rows first, so the project rows started 66 minutes into the run of c219945 and 87 minutes into that of 469853a (doc/design-notes.md, CI time). Wall time a run in the run of c219945: droop 25 to 33 minutes with its trim runs, load300 11 to 15, idle 20, powerdown 23, wake 11 to 17; load300 at tt took 749 s of analysis there. CPU times from the run of 469853a ('Total analysis time', schematic): load300 582 to 1,186 s (934 s at tt), dvfs at 10 uA 2,236 s (tt) and 1,624 s (ff_hot), the ss-at-70-C step 1,657 s. The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
+A whole `bash .ci/run` on a clean clone of 13ec423 (8 cores, 2026-12-24) took 105.8 minutes (6,349 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed; two scratch dvfs runs at ss_cold shared the machine for its first 56 minutes and a droop run for its first 20, so the figure is high. A whole `bash .ci/run` on a clean clone of c219945 (8 cores, 2026-12-24, the machine otherwise idle) took 97.1 minutes (5,824 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed. Its dvfs runs stop at 20 minutes, where none finishes, and the reference step at ss, 70 C and VIN 2.5 V runs outside CI (`make dvfs-hivin`): the clean-clone run of 469853a, which still ran both, took 114.4 minutes, and a landed run took 4,517 s against 4,086 s for cf965f9's clean-clone run here, but 4,598 s for 808a0f6 against 5,725 s for the clean-clone run of f65097e, the same tree less text. signoff starts runs in the order of the rows, the locked rows first, so the project rows started 66 minutes into the run of c219945 and 87 minutes into that of 469853a (doc/design-notes.md, CI time). Wall time a run in the run of c219945: droop 25 to 33 minutes with its trim runs, load300 11 to 15, idle 20, powerdown 23, wake 11 to 17; load300 at tt took 749 s of analysis there. CPU times from the run of 469853a ('Total analysis time', schematic): load300 582 to 1,186 s (934 s at tt), dvfs at 10 uA 2,236 s (tt) and 1,624 s (ff_hot), the ss-at-70-C step 1,657 s. The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
 
 `make dvfs-hivin` and `make dvfs-corners` run the dvfs deck with 90 minutes a run (bench dvfs_long), and `make typical` runs it at 10 and 300 uA.
 

@@ -172,8 +172,8 @@ Failures met while building the first cut, each with its cause and the fix or th
 ## The band comparators' mismatch (schematic, 2026-12-24)
 
 - With 1/1 um pair fingers, 2/1 um latch NMOS and 1/1 um latch PMOS, the band thresholds' mismatch sigma is 1.17 mV (full) and 1.32 mV (half) over 30 samples at tt, over the 1.0 and 1.2 mV that band_full_corners and band_half_corners leave for 3 sigma (rows band_full_sigma and band_half_sigma, pending).
-- Attempt 1, not kept: pair, latch and tail twice as wide at the same lengths (same current density), the dummy that repeats the extra fingers' drains on the VREF side with 1.9 um fingers (the larger pair draws VREF further down before the full comparator decides, about 1 mV of threshold, which the lighter dummy takes back), and the kickback capacitor 1.82 um square instead of 1.35. sa_band_offset over 30 samples at tt (`signoff sim signoff/huaca_rail.toml sa_band_offset --corner tt`): full sigma 0.845 mV, half 0.947 mV; full threshold 34.06 to 39.13 mV and half 3.70 to 9.39 mV at 3 sigma. Without mismatch, at tt, ss_cold and ff_hot and VREF 0.6, 0.8 and 1.0 V: full 31.57 to 41.46 mV, half 5.41 to 7.75 mV, kickback -0.38 to +0.38 mV, slowest decision 10 mV from the trip 15.3 ns. At the four crossings (`signoff sim bench/crossings.toml sa_band_offset --corner NAME --samples 0`): full 31.8 to 41.2 mV, half 5.68 to 7.44 mV, slowest decision 18.6 ns (ss_hot_hivin, VREF 1.0 V), kickback -0.29 to +0.41 mV, all within their rows. The two comparators' idle leakage rose from 0.79 to 0.97 nA at tt and from 24.4 to 26.4 nA at ff, 70 C (scratch run). In the clean-clone CI run of dfbaeda, which had it, the droop deck's step run at ss_cold stopped in its operating point: after the trim (code 6, 25.57 mV at 27 C) and the corner run (24.10 mV, as before), gmin stepping, source stepping and the transient operating point all failed, with every node of the macro NaN, the OSDI divergence of shared/tool-notes.md. The step run cannot take a DC operating point first, as the corner run does, because the co-simulation runs only once a process. The other runs that had started (idle, powerdown, load300 at the three corners, droop at tt and ff_hot and its first samples) had shown no error when that CI run was stopped; they had not finished. The resize was taken out, and the sigma rows stay pending with its figures.
-- The bench's own operating point failed at ss_cold at isolated points of the trip search with the resize (VREF 0.8 and 1.0 V), where the supplies are up at time zero and the idle clock gates' and comparators' series nodes are set only by leakage. Starting each trial from power-up (supplies ramped from zero in 5 ns, the first comparison at 20 ns setting every latch) passed all nine corner runs and all thirty samples with the resize, and with the present netlist gave the same full threshold at tt and VREF 0.8 V (36.476 mV) and a half threshold 0.04 mV lower, within the search's 0.05 mV resolution; but with the present netlist it stopped with "timestep too small" at 31.3 ns, inside the first comparison, at ff_hot and VREF 1.0 V, just past the bench's fine breakpoints (19.9 to 30.3 ns). The bench was left as it was (sa_band_offset_op in signoff/pending).
+- Attempt 1, not kept: pair, latch and tail twice as wide at the same lengths (same current density), the dummy that repeats the extra fingers' drains on the VREF side with 1.9 um fingers (the larger pair draws VREF further down before the full comparator decides, about 1 mV of threshold, which the lighter dummy takes back), and the kickback capacitor 1.82 um square instead of 1.35. sa_band_offset over 30 samples at tt (`signoff sim signoff/huaca_rail.toml sa_band_offset --corner tt`, with the bench's power-up start below): full sigma 0.845 mV, half 0.947 mV; full threshold 34.06 to 39.13 mV and half 3.70 to 9.39 mV at 3 sigma. Without mismatch, at tt, ss_cold and ff_hot and VREF 0.6, 0.8 and 1.0 V: full 31.57 to 41.46 mV, half 5.41 to 7.75 mV, kickback -0.38 to +0.38 mV, slowest decision 10 mV from the trip 15.3 ns. At the four crossings (`signoff sim bench/crossings.toml sa_band_offset --corner NAME --samples 0`): full 31.8 to 41.2 mV, half 5.68 to 7.44 mV, slowest decision 18.6 ns (ss_hot_hivin, VREF 1.0 V), kickback -0.29 to +0.41 mV, all within their rows. The two comparators' idle leakage rose from 0.79 to 0.97 nA at tt and from 24.4 to 26.4 nA at ff, 70 C (a scratch run of 2026-12-24 on the two instances, not repeated). In the clean-clone CI run of dfbaeda, which had it, the droop deck's step run at ss_cold stopped in its operating point: after the trim (code 6, 25.57 mV at 27 C) and the corner run (24.10 mV, as before), gmin stepping, source stepping and the transient operating point all failed, with every node of the macro NaN, the OSDI divergence of shared/tool-notes.md. The step run cannot take a DC operating point first, as the corner run does, because the co-simulation runs only once a process. The other runs that had started (idle, powerdown, load300 at the three corners, droop at tt and ff_hot and its first samples) had shown no error when that CI run was stopped; they had not finished. The resize was taken out, and the sigma rows stay pending with its figures.
+- The bench's own operating point failed at ss_cold at isolated points of the trip search with the resize (VREF 0.8 and 1.0 V), where the supplies are up at time zero and the idle clock gates' and comparators' series nodes are set only by leakage. Starting each trial from power-up (supplies ramped from zero in 5 ns, the first comparison at 20 ns setting every latch) passed all nine corner runs and all thirty samples with the resize, and with the present netlist gave the same full threshold at tt and VREF 0.8 V (36.476 mV) and a half threshold 0.04 mV lower, within the search's 0.05 mV resolution; but with the present netlist it stopped with "timestep too small" at 31.3 ns, inside the first comparison, at ff_hot and VREF 1.0 V, just past the bench's fine breakpoints (19.9 to 30.3 ns). The bench was left as it was; the sigma rows' reasons in signoff/pending say so.
 - A next attempt has to carry the droop step run's operating point at ss_cold with the netlist changed, for instance by starting that run with VIN ramped as well, so that the operating point at time zero has every supply at zero, checked on every converter deck at every corner before a CI run.
 
 ## The droop deck's trim runs at three step settings, and the one-shot's resistor again (schematic, 2026-12-24)
