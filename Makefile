@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all mc test typical signoff leakage zcd-lv wake crossings droop-samples dvfs-hivin dvfs-corners dvfs-heavy bursts clean
+.PHONY: all mc test typical signoff leakage zcd-lv wake crossings droop-samples dvfs-hivin dvfs-corners dvfs-heavy bursts ready-step clean
 
 all: build/mc/mc_cosim.vvp build/mc/mc_gates.sp
 
@@ -54,13 +54,17 @@ crossings: all
 droop-samples: all
 	signoff sim $(CONFIG) droop --corner tt --samples 10
 
-# the dvfs deck with the minutes its runs take: CI stops its runs at 20 minutes
+# the dvfs deck with the minutes its runs take: CI stops its runs at 1 minute
 dvfs-hivin: all
 	signoff sim $(CONFIG) dvfs_long --corner ss_cold --at temp=70 --at vin=2.5 --at iload=10u
 
 dvfs-corners: all
 	for corner in $(CORNERS); do for load in 10u 300u; do \
 	  signoff sim $(CONFIG) dvfs_long --corner $$corner --at iload=$$load || exit 1; done; done
+
+# the load step 1.9 us after READY at every corner: CI stops its runs at 1 minute
+ready-step: all
+	signoff sim $(CONFIG) ready_step_long --corner tt,ss_cold,ff_hot
 
 dvfs-heavy: all
 	signoff sim $(CONFIG) dvfs_heavy --corner tt --at iload=10m --at vin=1.5

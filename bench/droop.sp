@@ -162,8 +162,8 @@ reset
 delete all
 * no DC operating point ahead of this run: a second analysis starts the co-simulation again, which
 * cannot run twice in one process
-* ends 11.5 us after the step, once the 10 us of 5 mA are over
-stop when v(stepramp) > 1.15
+* ends 10.2 us after the step, once the 10 us of 5 mA are over
+stop when v(stepramp) > 1.02
 tran 10n 800u 0 70n
 rusage time
 meas tran vhalf find v(vsoc) at=20u

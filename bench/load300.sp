@@ -16,11 +16,30 @@ vgbench gbench 0 0
 * 300 uA sink once READY is seen
 bload load 0 i = 300u*v(loadctl)
 
+.csparam vddc = {vdd}
+
 .control
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)
 + v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(xdut.cmpclk) v(xdut.cmp) v(xdut.hson)
-* five CLK32K periods after the first edge, steps of at most 70 ns between governed events
+* the window is the three CLK32K periods from the first edge after READY, so it ends at 124.1 us
+* where READY comes before the edge at 32.5 us (at VDDL 1.2 and 1.32 V, 20 to 27 us in the CI run of 393798d) and at 154.6 us
+* where it comes before the one at 63.0 us (38.9 us at VDDL 1.08 V, 0 C). The run stops at 124.3 us
+* at the higher supplies, and goes on to 154.8 us where READY came late after all; a stop ends the
+* run at a point, so the points before it are those of the whole run. Steps of at most 70 ns between
+* governed events
+if vddc > 1.1
+  stop when time > 124.3u
+end
 tran 10n 154.8u 0 70n
+let vhalf = vddc/2
+let tready = 1
+meas tran tready when v(ready)=$&vhalf rise=1
+let nlast = length(time) - 1
+if time[nlast] < 154.7u & tready > 32.4u
+  echo "READY came after the edge at 32.5 us, so the run goes on to 154.8 us"
+  delete all
+  resume
+end
 rusage time
 let vcap = v(vout) - v(xboard.nc)
 let vin = v(vinsrc)

@@ -11,6 +11,7 @@ vvddl vddl 0 pwl(0 0 2u {vdd})
 vbias vdd_bias 0 pwl(0 0 2u {vdd})
 vctdet vdd_ctdet 0 pwl(0 0 2u {vdd})
 vsacomp vdd_sacomp 0 pwl(0 0 2u {vdd})
+vsaband vdd_saband 0 pwl(0 0 2u {vdd})
 voneshot vdd_oneshot 0 pwl(0 0 2u {vdd})
 vzcd vdd_zcd 0 pwl(0 0 2u {vdd})
 vapg vdd_apg 0 pwl(0 0 2u {vdd})
@@ -53,6 +54,14 @@ xcmp vdd_sacomp 0 cmpclk vout vref cmp done sa_comp
 ccmp cmp 0 5f
 cdone done 0 5f
 
+* the two band comparators on the same clock
+xcmpf vdd_saband 0 cmpclk vout vref cmpf donef sa_band fingers=75
+xcmph vdd_saband 0 cmpclk vout vref cmph doneh sa_band fingers=33
+ccmpf cmpf 0 5f
+cdonef donef 0 5f
+ccmph cmph 0 5f
+cdoneh doneh 0 5f
+
 * one-shot with run low, code from the table
 xbrun osrun lo vddl_cells 0 sg13g2_buf_1
 xbc5 code5 code5_in vddl_cells 0 sg13g2_buf_1
@@ -84,18 +93,24 @@ xbmode0 moderaw0 lo vddl_cells 0 sg13g2_buf_1
 xapg vdd_apg 0 pd biasok_pin clk32k det_apg dvs cmp_apg done_apg osend_apg zcd_apg paceend
 + cmpclk_apg hson_apg lson_apg osrun_apg zcden_apg pacerun wake_apg rstb vddsw
 + coderaw5 coderaw4 coderaw3 coderaw2 coderaw1 coderaw0 moderaw1 moderaw0
-+ apgcode5 apgcode4 apgcode3 apgcode2 apgcode1 apgcode0 ready mode1 mode0 apg
++ apgcode5 apgcode4 apgcode3 apgcode2 apgcode1 apgcode0 ready mode1 mode0
++ cmpf_apg donef_apg cmph_apg doneh_apg cmpclkb_apg full_apg half_apg apg
 xbdet det_apg lo vddl_cells 0 sg13g2_buf_1
 xbcmp cmp_apg lo vddl_cells 0 sg13g2_buf_1
 xbdone done_apg lo vddl_cells 0 sg13g2_buf_1
 xbosend osend_apg lo vddl_cells 0 sg13g2_buf_1
 xbzcd zcd_apg lo vddl_cells 0 sg13g2_buf_1
+xbcmpf cmpf_apg lo vddl_cells 0 sg13g2_buf_1
+xbdonef donef_apg lo vddl_cells 0 sg13g2_buf_1
+xbcmph cmph_apg lo vddl_cells 0 sg13g2_buf_1
+xbdoneh doneh_apg lo vddl_cells 0 sg13g2_buf_1
 capg1 cmpclk_apg 0 5f
 capg2 hson_apg 0 5f
 capg3 lson_apg 0 5f
 capg4 osrun_apg 0 5f
 capg5 zcden_apg 0 5f
 capg6 ready 0 5f
+capg7 cmpclkb_apg 0 5f
 
 * pacer on the pulse path's run, idle
 xpace vdd_pacer 0 pacerun paceend pacer
@@ -115,7 +130,7 @@ rwind lx lx_s 0.5
 vlx lx_s 0 pwl(0 0 2u 0.8)
 
 .control
-save i(vvin) i(vvddl) i(vbias) i(vctdet) i(vsacomp) i(voneshot) i(vzcd) i(vapg) i(vpacer) v(biasok)
+save i(vvin) i(vvddl) i(vbias) i(vctdet) i(vsacomp) i(vsaband) i(voneshot) i(vzcd) i(vapg) i(vpacer) v(biasok)
 tran 10n 60u 0 100n
 
 * the reference starts within 40 us at every corner
@@ -124,6 +139,7 @@ meas tran ivddl avg i(vvddl) from=50u to=60u
 meas tran ibias avg i(vbias) from=50u to=60u
 meas tran ictdet avg i(vctdet) from=50u to=60u
 meas tran isacomp avg i(vsacomp) from=50u to=60u
+meas tran isaband avg i(vsaband) from=50u to=60u
 meas tran ioneshot avg i(voneshot) from=50u to=60u
 meas tran izcd avg i(vzcd) from=50u to=60u
 meas tran iapg avg i(vapg) from=50u to=60u
@@ -135,14 +151,15 @@ let ileak_vddl_na = -ivddl*1e9
 let ileak_bias_na = -ibias*1e9
 let ileak_ctdet_na = -ictdet*1e9
 let ileak_sa_comp_na = -isacomp*1e9
+let ileak_sa_band_na = -isaband*1e9
 let ileak_oneshot_na = -ioneshot*1e9
 let ileak_zcd_na = -izcd*1e9
 let ileak_apg_na = -iapg*1e9
 let ileak_pacer_na = -ipacer*1e9
-let ileak_control_na = ileak_bias_na + ileak_ctdet_na + ileak_sa_comp_na + ileak_oneshot_na + ileak_zcd_na + ileak_vddl_na + ileak_apg_na + ileak_pacer_na
+let ileak_control_na = ileak_bias_na + ileak_ctdet_na + ileak_sa_comp_na + ileak_sa_band_na + ileak_oneshot_na + ileak_zcd_na + ileak_vddl_na + ileak_apg_na + ileak_pacer_na
 print ileak_vin_na
 print ileak_vddl_na
-print ileak_bias_na ileak_ctdet_na ileak_sa_comp_na
+print ileak_bias_na ileak_ctdet_na ileak_sa_comp_na ileak_sa_band_na
 print ileak_oneshot_na ileak_zcd_na ileak_apg_na ileak_pacer_na
 print ileak_control_na biasok_v
 .endc

@@ -97,6 +97,12 @@ while target < 4
     end
   end
 
+  * a trial ends where the searched comparator's done rises at the second comparison, as its cmp
+  * has settled one stage earlier and nothing after it is read; a stop ends the run at that point,
+  * so the points before it are those of the whole trial
+  delete all
+  stop when v($donenet) > $&vh when time > 121n
+
   let lo = rangelo[target]
   let hi = rangehi[target]
   let phase = 0

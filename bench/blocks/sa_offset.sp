@@ -61,6 +61,11 @@ while pass < 2
     reset
   end
   setplot const
+  * a trial ends where done rises at the second comparison, as cmp has settled one stage earlier
+  * and nothing after it is read; a stop ends the run at that point, so the points before it are
+  * those of the whole trial
+  delete all
+  stop when v(done) > $&vh when time > 121n
   let lo = vrefc - 0.03
   let hi = vrefc + 0.03
   let phase = 0

@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores, since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 20 minutes and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores, since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 1 minute (none finished within 20 either) and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the droop_ready row (a load stepped 1.9 us after READY droops 106 mV at ss_cold, where the detector's wake-up mask outlasts READY; CI stops its runs at 1 minute, and make ready-step runs them), the quiescent and power-down rows at 70 C, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ Every block is built as transistors, and the whole converter simulates through i
 | TON[5:0] | input | VDDL | on-time code, Ton = (TON + 1) x 10 ns nominal |
 | GTRIM[3:0] | input | VDDL | detector guard-band trim, the band grows with the code |
 | READY | output | VDDL | VOUT has reached VREF since PD was released: the wake latch has cleared at the first decision that fired no pulse |
-| MODE[1:0] | output | VDDL | 0 wake, 1 pfm, 2 load transient, 3 up-tracking, 0 in power-down. It leaves wake with READY and follows DVS and the detector through a two-stage CLK32K synchroniser, so it reports up-tracking 31 to 61 us after DVS rises |
+| MODE[1:0] | output | VDDL | 0 wake, 1 pfm, 2 load transient, 3 up-tracking, 0 in power-down. It leaves wake with READY and follows DVS and the detector through a two-stage CLK32K synchroniser whose second stage the state register reads, so it reports up-tracking 61 to 92 us (three CLK32K edges) after DVS rises, and load transient as long after DET |
 
 ## On-time code table
 
@@ -63,25 +63,28 @@ While DVS is high each pulse takes its code from the comparison it follows. Two 
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), where a row names no other run. Each row's figures are from the clean-clone `.ci/run` of 13ec423 on 2026-12-24, whose one-shot has the 266 um charging resistor, where a row names no other run.
+Figures below come from the schematic (transistors, no layout yet), where a row names no other run. Each row's figures are from the clean-clone `.ci/run` of 8eeba74 on 2026-12-25, where a row names no other run; that of 13ec423 on 2026-12-24, the first whose one-shot has the 266 um charging resistor, gave the same figures for every row that both measured.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | quiescent | at most 100 nA | 77.79 | tt | transistors (idle) |
 | powerdown | at most 30 nA | 4.49 | tt | transistors (powerdown) |
+| quiescent_hot | at most 100 nA | 194.58, missed (20.50 from VIN, 174.08 from VDDL; clean-clone CI run of 393798d); pending | tt at 70 C | transistors (idle) |
+| powerdown_hot | at most 30 nA | 38.71, missed (clean-clone CI run of 47dd098); pending | tt at 70 C | transistors (powerdown) |
 | efficiency_300u | at least 80% | 89.34 (tt), 89.87 (ss_cold), 86.14 (ff_hot) | all | transistors (load300) |
 | droop | at most 100 mV | 51.39 (tt), 56.21 (ss_cold), 56.94 (ff_hot) | all | transistors (droop) |
 | droop_mismatch | at most 100 mV | 50.01 to 52.08, each sample trimmed on its own draw | tt, 5 samples | transistors (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.10 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
 | guard_band_mismatch | 20 to 50 mV | 24.02 to 25.99 | tt, 5 samples | transistors (droop) |
-| dvfs_settle | at most 25 us | not measured in CI, which stops every dvfs run at 20 minutes. 10 uA: 5.53 (tt), 4.28 (ff_hot) in the clean-clone CI run of 469853a, whose dvfs runs had 40 minutes; 300 uA: 4.00 (ff_hot, 2,512 s of analysis, CI run of 4a2821d) and 5.66 (tt, scratch run of 2026-12-23); ss_cold has not finished within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores (dvfs_long with 180 minutes in a scratch copy, 2026-12-24), so the row is pending | all | transistors (dvfs) |
+| dvfs_settle | at most 25 us | not measured in CI, which stops every dvfs run at 1 minute. 10 uA: 5.53 (tt), 4.28 (ff_hot) in the clean-clone CI run of 469853a, whose dvfs runs had 40 minutes; 300 uA: 4.00 (ff_hot, 2,512 s of analysis, CI run of 4a2821d) and 5.66 (tt, scratch run of 2026-12-23); ss_cold has not finished within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores (dvfs_long with 180 minutes in a scratch copy, 2026-12-24), so the row is pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
 | efficiency_mismatch | at least 80% | 89.16 to 89.38 | tt, 5 samples | transistors (load300) |
 | regulation_tt | at most 2% | 0.090 (0.6 V), 0.086 (0.8 V), 0.134 (1.0 V) | tt | transistors (load300) |
 | regulation | at most 2% | tt as above; ss_cold 1.093, 0.772, 0.405; ff_hot 0.155, 0.174, 0.029 | all | transistors (load300) |
 | regulation_mismatch | at most 2% | 0.084 to 0.177 | tt, 5 samples | transistors (load300) |
-| wake_ready (project row) | at most 120 us | 15.69 (tt), 27.91 (ss_cold), 8.93 (ff_hot) | all | transistors (wake) |
+| wake_ready (project row): PD release to READY, rail at 0.98 x VREF, no load | at most 120 us | 15.69 (tt), 27.91 (ss_cold), 8.93 (ff_hot); wake-up from VOUT 0 V (row wakeup) is not measured on transistors | all | transistors (wake) |
+| droop_ready (project row) | at most 100 mV | 37.82 (tt), 106.11 (ss_cold, missed), 35.39 (ff_hot), `signoff sim` of 2026-12-25; pending, and not measured in CI, which stops its runs at 1 minute (make ready-step runs them) | all | transistors (ready_step) |
 | dvfs_settle_hivin (make dvfs-hivin, outside CI) | at most 25 us | 2.69, as a CI row in the clean-clone CI run of 469853a | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
 | comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00, mean and 3 sigma | tt, 30 samples | transistors (sa_offset) |
 | bias_startup | at most 40 us | 10.16 to 33.08 (ss_cold worst) | all | transistors (bias_start) |
@@ -89,7 +92,7 @@ Figures below come from the schematic (transistors, no layout yet), where a row 
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | 21.06, missed | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 21.06 over three CLK32K periods, missed; the rail also walks between periods, and where a comparison fires two pulses in a row the peak to peak is larger | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22, or on the date a row names:
@@ -97,7 +100,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | switch and driver leakage from VIN, nA (leakage) | 0.78 | 0.013 | 81.3 | 10 (tt), 250 (ff_hot) |
-| control static current, all blocks, nA (leakage) | 39.6 | 21.2 | 320.3 | |
+| control static current, all blocks, nA (leakage, 2026-12-26) | 43.2 | 21.5 | 424.4 | |
 | pacer idle, nA (leakage, 2026-12-23) | 0.079 | 0.0097 | 1.483 | |
 | one-shot idle, nA (leakage, with the 271 um charging resistor) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
 | zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |
@@ -109,7 +112,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | pacer current while running, uA (pacer_block, 2026-12-23) | 0.645 | 0.482 | 0.824 | at most 1 |
 | READY after the decision that fires no pulse, ns (apg_block) | 0.47 | 0.77 | 0.32 | |
 
-The pulse path's cells (226.9 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot. The leakage figures are from `make leakage` after the pulse path gained its pacer pins, the zcd figures from zcd_block after the half-pulse repair.
+The pulse path's cells (302.5 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot. At typical transistors, 70 C, VDDL 1.32 V and VIN 2.5 V (the conditions of quiescent_hot) the same bench gives 101.0 nA of control static current, the pulse path 49.8, the detector 30.3, the reference 11.6 and the three comparators 6.6 nA, and 20.5 nA from VIN; the idle run there draws 174.1 nA from VDDL (clean-clone CI runs of 393798d and 8eeba74, schematic), so some 73 nA more come from what the bench leaves out or holds otherwise: the mode controller's gates, the cells that CLK32K switches, and the pulse path out of reset. The leakage figures are from the leakage bench of 2026-12-26 (`make leakage`, and `signoff sim signoff/huaca_rail.toml leakage --corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`), which has the band comparators and the pulse path's band pins; the other figures of its rows did not move. The zcd figures are from zcd_block after the half-pulse repair.
 
 ## Running it
 
@@ -120,7 +123,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 13ec423 (8 cores, 2026-12-24) took 105.8 minutes (6,349 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed; two scratch dvfs runs at ss_cold shared the machine for its first 56 minutes and a droop run for its first 20, so the figure is high. A whole `bash .ci/run` on a clean clone of c219945 (8 cores, 2026-12-24, the machine otherwise idle) took 97.1 minutes (5,824 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed. Its dvfs runs stop at 20 minutes, where none finishes, and the reference step at ss, 70 C and VIN 2.5 V runs outside CI (`make dvfs-hivin`): the clean-clone run of 469853a, which still ran both, took 114.4 minutes, and a landed run took 4,517 s against 4,086 s for cf965f9's clean-clone run here, but 4,598 s for 808a0f6 against 5,725 s for the clean-clone run of f65097e, the same tree less text. signoff starts runs in the order of the rows, the locked rows first, so the project rows started 66 minutes into the run of c219945 and 87 minutes into that of 469853a (doc/design-notes.md, CI time). Wall time a run in the run of c219945: droop 25 to 33 minutes with its trim runs, load300 11 to 15, idle 20, powerdown 23, wake 11 to 17; load300 at tt took 749 s of analysis there. CPU times from the run of 469853a ('Total analysis time', schematic): load300 582 to 1,186 s (934 s at tt), dvfs at 10 uA 2,236 s (tt) and 1,624 s (ff_hot), the ss-at-70-C step 1,657 s. The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
+A whole `bash .ci/run` on a clean clone of 8eeba74 (8 cores, 2026-12-25 from 23:03, the machine otherwise idle) took 134.2 minutes (8,050 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed and every failing row on signoff/pending; every figure it gave is the table's, droop and guard band at ss_cold and powerdown among them. That is over CI's 120 minutes: its runs took some 1,020 run-minutes, droop 389, load300 265, powerdown 87, idle 72, wake 70, the band comparator searches 70 and the pulse path's clock-phase bench 51, where a clean clone of c219945, which runs the same rows less the runs at 70 C and droop_ready, took 97.1 minutes here on 2026-12-24. The CI runs of 0cdd75f and 838cb0e did not end within the landing machine's 120 minutes. CI stops the dvfs and ready_step runs at 1 minute, the droop and ready_step runs end 10.2 us after the step, the load300 runs above VDDL 1.1 V at their window's close (124.3 us), and each comparator trial at its decision; where a run's time goes, the changes tried and not taken, and the earlier CI runs are in doc/design-notes.md (CI time). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
 
 `make dvfs-hivin` and `make dvfs-corners` run the dvfs deck with 90 minutes a run (bench dvfs_long), and `make typical` runs it at 10 and 300 uA.
 

@@ -71,7 +71,7 @@ apg_wake_forced and apg_clock_phase counted no fault at the four crossing corner
 | the whole converter at 5 mA with bursts | `make bursts` | had not finished after 90 minutes (same day and load); not recorded |
 | droop over 10 mismatch samples | `make droop-samples` (run as `signoff sim signoff/huaca_rail.toml droop --corner tt --samples 10 -j 11`, 2026-12-24, 11 runs sharing the 8 cores) | droop 49.85 to 55.44 mV (at most 100), guard band 22.54 to 25.99 mV (20 to 50), each sample trimmed and stepped on its own draw; the detector's trip after the step 29.87 to 34.75 mV; samples 1 to 5 gave the figures of the clean-clone CI run of c219945 to the last digit |
 | reference step at ss, 70 C, VIN 2.5 V, VDDL 1.08 V, wcs passives, 10 uA | `make dvfs-hivin` | settle 2.69 us (at most 25), 4 full and 2 fine pulses, largest fine pulse of the finish 10.12 mV, 1,657 s of analysis; run as the CI row dvfs_settle_hivin in the clean-clone CI run of 2026-12-24 (469853a), before the row left CI (design notes) |
-| the six dvfs runs of dvfs_settle | `make dvfs-corners` | not run with the 90-minute bench; in CI their runs stop at 20 minutes (figures of the 40-minute runs in the README) |
+| the six dvfs runs of dvfs_settle | `make dvfs-corners` | not run with the 90-minute bench; in CI their runs stop at 1 minute (figures of the 40-minute runs in the README) |
 
 The first two and the last stay in signoff/pending, and so does the fine pulse of the ss-at-70-C step, which is over the band budget (dvfs_band_budget). The escalation that brings the full code back after consecutive fired fine pulses is not built, so at 10 mA the fine pulses alone carry the load.
 ## Pacing timer

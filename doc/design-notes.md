@@ -174,7 +174,6 @@ Failures met while building the first cut, each with its cause and the fix or th
 - With 1/1 um pair fingers, 2/1 um latch NMOS and 1/1 um latch PMOS, the band thresholds' mismatch sigma is 1.17 mV (full) and 1.32 mV (half) over 30 samples at tt, over the 1.0 and 1.2 mV that band_full_corners and band_half_corners leave for 3 sigma (rows band_full_sigma and band_half_sigma, pending).
 - Attempt 1, not kept: pair, latch and tail twice as wide at the same lengths (same current density), the dummy that repeats the extra fingers' drains on the VREF side with 1.9 um fingers (the larger pair draws VREF further down before the full comparator decides, about 1 mV of threshold, which the lighter dummy takes back), and the kickback capacitor 1.82 um square instead of 1.35. sa_band_offset over 30 samples at tt (`signoff sim signoff/huaca_rail.toml sa_band_offset --corner tt`, with the bench's power-up start below): full sigma 0.845 mV, half 0.947 mV; full threshold 34.06 to 39.13 mV and half 3.70 to 9.39 mV at 3 sigma. Without mismatch, at tt, ss_cold and ff_hot and VREF 0.6, 0.8 and 1.0 V: full 31.57 to 41.46 mV, half 5.41 to 7.75 mV, kickback -0.38 to +0.38 mV, slowest decision 10 mV from the trip 15.3 ns. At the four crossings (`signoff sim bench/crossings.toml sa_band_offset --corner NAME --samples 0`): full 31.8 to 41.2 mV, half 5.68 to 7.44 mV, slowest decision 18.6 ns (ss_hot_hivin, VREF 1.0 V), kickback -0.29 to +0.41 mV, all within their rows. The two comparators' idle leakage rose from 0.79 to 0.97 nA at tt and from 24.4 to 26.4 nA at ff, 70 C (a scratch run of 2026-12-24 on the two instances, not repeated). In the clean-clone CI run of dfbaeda, which had it, the droop deck's step run at ss_cold stopped in its operating point: after the trim (code 6, 25.57 mV at 27 C) and the corner run (24.10 mV, as before), gmin stepping, source stepping and the transient operating point all failed, with every node of the macro NaN, the OSDI divergence of shared/tool-notes.md. The step run cannot take a DC operating point first, as the corner run does, because the co-simulation runs only once a process. The other runs that had started (idle, powerdown, load300 at the three corners, droop at tt and ff_hot and its first samples) had shown no error when that CI run was stopped; they had not finished. The resize was taken out, and the sigma rows stay pending with its figures.
 - The bench's own operating point failed at ss_cold at isolated points of the trip search with the resize (VREF 0.8 and 1.0 V), where the supplies are up at time zero and the idle clock gates' and comparators' series nodes are set only by leakage. Starting each trial from power-up (supplies ramped from zero in 5 ns, the first comparison at 20 ns setting every latch) passed all nine corner runs and all thirty samples with the resize, and with the present netlist gave the same full threshold at tt and VREF 0.8 V (36.476 mV) and a half threshold 0.04 mV lower, within the search's 0.05 mV resolution; but with the present netlist it stopped with "timestep too small" at 31.3 ns, inside the first comparison, at ff_hot and VREF 1.0 V, just past the bench's fine breakpoints (19.9 to 30.3 ns). The bench was left as it was; the sigma rows' reasons in signoff/pending say so.
-- A next attempt has to carry the droop step run's operating point at ss_cold with the netlist changed, for instance by starting that run with VIN ramped as well, so that the operating point at time zero has every supply at zero, checked on every converter deck at every corner before a CI run.
 
 ## The droop deck's trim runs at three step settings, and the one-shot's resistor again (schematic, 2026-12-24)
 
@@ -182,3 +181,44 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Two of the nine runs (ff_hot at 70 ns, in a trim run; ss_cold at 49 ns, in the corner run) lost the guard band to the measurement, not the simulation: each run stops on the detector's trip, and where the crossing fell on the run's last point, `meas find at` refused it as out of interval (ngspice refuses the last point itself, tried on an RC deck). The deck now takes that point's rail there. Rerun with it, ff_hot at 70 ns gave the figures above, and ss_cold at 49 ns gave a guard band of 24.0990 mV from the last point, against 24.0989 mV from the interpolated crossing at the other settings.
 - The one-shot's on-time error with 266 um (`signoff sim ... oneshot_block`, 2026-12-24): -2.9 to -1.7% at tt, 8.6 to 10.1% at ss_cold, -12.1 to -11.5% at ff_hot, and at the crossings 12.3 to 13.8% (ss_hot_hivin), -10.0 to -10.3% (ff_hot_lowvin), -9.2 to -10.5% (ss_fastrc) and 8.1 to 11.3% (ff_slowrc), all within 15% (doc/crossings.md). oneshot_ton_crossing leaves signoff/pending.
 - A clean-clone `.ci/run` of 13ec423, which has the 266 um resistor and the droop deck at tmax 70 ns, took 105.8 minutes (6,349 s) and ended SIGNOFF OPEN, exit 0, with two scratch dvfs runs at ss_cold on 2 cores for its first 56 minutes and a droop run for its first 20. Every droop run finished: droop 51.39 (tt), 56.21 (ss_cold), 56.94 mV (ff_hot), the scratch runs' figures to the digit, and 50.01 to 52.08 mV over the five samples, guard band 24.02 to 28.81 mV as before. load300 gave efficiency 86.14 to 89.87% and regulation within 1.09%; ripple at tt went from 19.82 to 21.06 mV (stretch row, missed before and after).
+
+## The detector's wake-up mask and READY (schematic, 2026-12-25)
+
+- A load stepped just after READY goes unseen at ss_cold. After PD falls, ctdet holds o low and p high until en, charged from PB into its MIM capacitor, crosses the enb inverter, and the p clamp takes en itself as its gate, so p lets go only as en nears VDDL. The mask follows the bias current, and at ss_cold it outlasts BIAS_OK by some 13 us, while READY follows BIAS_OK and the wake decision at once: in a traced run of the deck's first version at ss_cold en was still at 0.50 V and enb at 0.97 V 12 us after READY.
+- The ready_step deck (row droop_ready) steps the load from 10 uA to 5 mA with 100 ns edges 1.9 us after READY, with the rail started 1 mV above VREF so that READY follows BIAS_OK with no wake pulse, and detector trim code 7. With the present netlist (`signoff sim signoff/huaca_rail.toml ready_step --corner NAME`, 2026-12-25, up to 8 runs sharing the 8 cores) the droop is 106.11 mV at ss_cold, with no detector trip inside the run, 37.82 mV at tt and 35.39 mV at ff_hot, where the detector trips 3.55 and 3.33 us after the step. The row is pending.
+- A first version of the deck stepped 0.65 us after READY and gave 86.66 mV at ss_cold, which met the limit and hid the fault. The decision that clears the wake latch also starts one pacing period, because the arm latch held it, and that period's comparison, 1.71 us after READY, caught the falling rail and fired one pulse; the rail then fell 90 mV from the pulse's top with the detector still masked. The step now follows that comparison, and the deck stops with an error where the path is still pacing or armed at the step.
+- Attempt 1, taken out. An inverter after enb gave ctdet an ARMED output, which drove the p clamp in place of en, so that both clamps let go on one sharp edge, and the pulse path's READY became the AND of the cleared wake latch and ARMED. In scratch runs ready_step gave 36.17 mV at tt, 40.13 mV at ss_cold and 35.39 mV at ff_hot, the detector tripping 3.40, 3.76 and 3.33 us after the step, with READY at 49.27 us at ss_cold against 38.85 us; wake_ready at ss_cold rose from 27.91 to 37.22 us, and bias_start, bias_loop, apg_wake_forced and ctdet_block held at every corner. The pulse path's port first had the name ARMED, which ngspice, being case-blind, joined to the arm latch's net armed inside apg, so READY was a 0.6 ns pulse and no load ever stepped; it was renamed DETARMED.
+- With attempt 1, runs that passed before stopped where the step sequence moved. ctdet_block at tt, code 15, stopped at the reference's BIAS_OK snap, where the bench has no breakpoints, and passed at tmax 40 and 60 ns. The idle deck at tt stopped at 3.409 us in the supply ramp (step 8.75e-20 s, VDDL at 0.397 V, just under the governor's ramp window at 0.4 V), with an operating point equal to the present netlist's within 1 mV on every node; 6 us runs passed at tmax 49 and 91 ns, and at 49, 70 and 91 ns with the window opened at 0.3 V. With that window the clean-clone CI run of ae0b3a2 (2026-12-25) gave droop 51.39 mV and guard band 24.45 mV at tt and powerdown 4.53 nA, but the droop deck's step run at ss_cold stopped in its operating point (gmin and source stepping and the transient operating point failed after the trim, 25.57 mV, and the corner run, 24.11 mV), as the band comparators' resize did, and the idle run at tt did not finish within the bench's 30 minutes, where it took 20 to 25 before. The run was stopped at 48 minutes, and the change and the window were taken out.
+- Where the idle run's time went with attempt 1: the idle deck at tt run to 70 us, side by side with the present netlist's, took 1,009 s of analysis against 821 s, with 12,303 accepted points against 11,624, most of the extra in the supply ramp under the 0.3 V window (scratch runs of 2026-12-25, with the CI run sharing the cores for their first 15 minutes). In the clean-clone CI run of 47dd098, on the present netlist, the idle run at tt took 29 of its 30 minutes, with the two runs at 70 C beside it from the start, so the bench now has 40.
+- A next attempt has to carry the droop step run's operating point at ss_cold with the netlist changed (the step run cannot take a DC operating point first, because the co-simulation runs once a process), for instance by starting that run with VIN ramped as well, so that the operating point at time zero has every supply at zero, and be checked on every converter deck at every corner before a CI run.
+- A lead for the next attempt, from scratch decks of bias and ctdet alone (the kit's corner headers, trim code 7, PD falling at 5 us, VOUT held at VREF, 2026-12-26, schematic): the mask's MIM at half its area (2.55 um square instead of 3.6) ends the mask (enb falling) at 30.0 us at ss_cold, before BIAS_OK at 35.1 us, against 48.6 us now; 10.6 us at tt (BIAS_OK 21.6 us) and 6.2 us at ff_hot (13.8 us). With VOUT at VREF from PD's release DET stayed below 5 uV at every corner for every size tried (3.6, 2.55, 2.08 and 1.8 um). A 10.6 mV/us ramp from BIAS_OK plus 3.5 us, about 1.9 us after READY, tripped DET with VOUT at 760.7 mV at ss_cold with the half-area MIM, against 685.2 mV now and 761.6 mV for a ramp from 70 us; 764.8 and 765.5 mV at tt and ff_hot, against 764.0 and 765.5 mV now. This is not a mend yet: the netlist change has to carry every converter deck's operating point and runs at every corner, and the supply and temperature ranges have to be run.
+- Attempt 2, in scratch copies only, not in the netlist yet: the same half-area MIM (2.55 um square) in cir/ctdet.sp, run on the converter decks (`signoff sim signoff/huaca_rail.toml ready_step_long`, `droop --samples 0` and `idle`, 2026-12-26, up to 8 runs sharing the cores). ready_step gave 40.58 mV at ss_cold, the detector tripping 3.80 us after the step, against 106.11 mV with no trip; 36.15 mV at tt (3.40 us) against 37.82, and 35.40 mV at ff_hot against 35.39; READY at 38.87, 26.79 and 20.21 us, against 38.85, 26.77 and 20.22. The droop deck at ss_cold passed its step run's operating point, where the first attempt stopped, and gave trim code 6, 25.57 mV at 27 C, guard band 24.09 mV (24.10 now) and droop 56.20 mV (56.21 now); idle at tt gave 77.789 nA, as now. Not yet run with it: the droop deck at tt, ff_hot and its samples, load300, powerdown, wake, dvfs, the block benches, three step settings, and the supply and temperature ranges.
+
+## CI time (schematic, 2026-12-25)
+
+- The clean-clone CI run of 47dd098 (2026-12-25), with the present netlist, the runs at 70 C and droop_ready, had not ended after 120 minutes. Its runs took 1.2 to 1.4 times as long as those of c219945 (droop 33 to 53 minutes, load300 16 to 22, idle 29, powerdown 35), the runs at 70 C held two of the eight slots for their first 28 and 34 minutes (powerdown_hot 38.71 nA, quiescent_hot stopped at 30 minutes), the six dvfs runs took their 20 minutes each with none finishing, and the project rows started at 106 minutes. The idle bench has had 40 minutes since, and the dvfs runs stopped at 5 minutes, since none finishes within 20 either. With those budgets the CI run of 0cdd75f did not end within the 120 minutes of the landing machine.
+- Where a converter run's time goes: the idle deck at tt, run to 70 us with its time points written out, took 821 s for 11,624 accepted points (1,422 rejected) with 7 runs sharing the 8 cores. The supply ramp's coarse window (VDDL 0.4 to 0.8 V, ticks every 5 ns) took 2,907 points, about 4.4 a tick, since each tick cuts the step back to some 0.3 ns; PD's release 1,077; BIAS_OK and the wake decision 2,140 and 569; each CLK32K rising edge with its comparison 860 to 870, each falling edge 470 to 490, where the controller's gates switch; the quiet stretches run at the 70 ns ceiling. Matrix loading, that is the PSP devices, took 404 of 472 s on the same deck to 40 us, so the linear solver hardly matters: KLU in place of Sparse 1.3 was slower on that deck (not finished after 11 minutes against 8). The rise time of the governor's dac_bridge (1 ps, 0.1, 0.25 or 0.5 ns) changed nothing, to the point.
+- ngspice tightens trtol from 7 to 1 once XSPICE devices are present, and the governor is one. With xtrtol=7 the same 70 us took 518 s (9,867 points, 570 rejected), and the whole idle deck at tt gave 77.74 nA against 77.79 in 1,325 s; but wake stopped with 'timestep too small' at ff_hot (23.78 us) and ss_cold (42.31 us), ready_step at ff_hot (20.25 us), and xtrtol=3 stopped the idle deck at 3.36 us in the supply ramp. It was not taken.
+- One run's time at tt with up to 8 runs sharing the cores (`signoff sim`, 2026-12-25): wake 1,849 s, ready_step 1,695 s, load300 1,278 s, apg_clock_phase 993 s, apg_wake_forced 163 s, sa_offset 54 s a sample, sa_band_offset 344 s a corner run (four searches) and some 170 s a sample (two), and a droop trim run some 7.4 minutes. Scheduled in signoff's order (the locked rows first) on 8 slots, these times reproduce the start times of the CI run of 47dd098 within 8 minutes (the bias rows at 97 against 101 minutes, wake at 98 to 106 against 101 to 110, ready_step at 111 to 112 against 110 to 116), and give 0cdd75f's CI some 153 minutes on this machine today, 1,189 run-minutes. For 9bbcb2b, which runs the same rows as c219945, the same schedule gives 144 minutes, against 97 for c219945's clean-clone run here on 2026-12-24 and 5,316 s for 9bbcb2b's landed CI: the same runs take about 1.5 times as long here today.
+- A stop and a resume of one analysis did not keep the points: load300 at tt stopped at READY and resumed to 1 us past its window's close (the third CLK32K edge after the first edge after READY) took 1,099 s against 1,278 s and gave efficiency 89.338% against 89.339% and regulation 0.086456% against 0.086454%, so the points after the resume moved (on an RC and d_osc deck they did not). Any moved point can stop a run at another corner, so load300 was left as it was.
+- What CI runs now, with no point moved: the droop and ready_step runs end 10.2 us after the step instead of 11.5, past the 10 us of their measurement, by the threshold of the stop they already had, which ends a run at a point without a resume; the dvfs runs stop at 1 minute. The schedule above gives some 148 minutes for this on this machine today.
+- In the clean-clone CI run of 393798d (2026-12-25, from 17:06, with one scratch run beside it from 17:59 to 18:42) the powerdown run at tt passed the bench's 40 minutes and the droop run at ss_cold the bench's 60, and both were ended there, time-outs, where they had taken 35 and 53 minutes that morning; the run took 156.4 minutes (9,384 s) and ended SIGNOFF FAIL on those two alone, every other row passing or pending; the same deck with 60 minutes (`signoff sim signoff/huaca_rail.toml powerdown --corner tt`, with that CI run sharing the cores) gave 4.4927 nA, the figure of 13ec423, in 2,556 s. The idle runs at tt and 70 C took 32 minutes each of their 40. The converter benches now have about twice the longest run seen (idle 60, powerdown 80, load300 45, droop 90, wake and ready_step 60 minutes, apg_clock_phase 35), since a run ended by its budget fails its row, and the budget moves no point.
+- The same run gave quiescent_hot for the first time: 194.58 nA at typical transistors, 70 C, VIN 2.5 V and VDDL 1.32 V, 20.50 nA from VIN and 174.08 nA from VDDL, against 77.79 nA at 27 C; powerdown_hot 38.71 nA as before; droop 51.39 (tt) and 56.94 mV (ff_hot) as before, to the digit, with the step run ended at 10.2 us.
+
+
+## CI time, second set (schematic, 2026-12-25)
+
+- The CI run of 838cb0e did not end within the landing machine's 120 minutes either. The cuts below end runs earlier at a point, by a stop, so every point before the stop is that of the whole run and no figure moves; the runs named were compared with the clean-clone CI run of 393798d digit for digit.
+- The comparator benches ran each trial to 220 ns, while the second comparison, clocked at 120 ns, decides within 5 to 31 ns, and its cmp settles one stage before done. A trial of sa_offset and sa_band_offset now stops where the searched comparator's done rises after 121 ns. One trial of sa_band_offset's first sample at tt took 848 points and 4.1 s against 1,872 points and 8.1 s (ngspice alone on the machine). All 30 samples and 9 corner runs of sa_band_offset (`signoff sim signoff/huaca_rail.toml sa_band_offset --corner tt` and `--corner ss_cold,ff_hot --samples 0`) and all 30 samples of sa_offset (`signoff sim signoff/huaca_rail.toml sa_offset --corner tt`) gave the CI run's figures to the last digit; sa_band_offset took 97 CPU minutes in all with up to 8 runs sharing the cores.
+- load300 measures three CLK32K periods from the first edge after READY. At VDDL 1.2 and 1.32 V READY came at 20.2 to 27.2 us in the CI run of 393798d, before the edge at 32.5 us, so the window closes at 124.1 us, but every run went on to 154.8 us, the end that ss_cold needs (READY at 38.9 us). Above VDDL 1.1 V the run now stops at 124.3 us, and goes on to 154.8 us where READY came after 32.4 us after all. At tt and VREF 0.8 V it gave 89.3388%, 0.0864541% and 21.0579 mV in 1,076 s of analysis, alone on the machine.
+- droop_ready is pending, and its three ready_step runs took 10 to 25 minutes of analysis each in the CI run of 393798d. CI stops them at 1 minute, as it does the dvfs runs, and `make ready-step` runs them with 60 minutes (bench ready_step_long). The pending row says so.
+- Tried and not taken: the full and half band searches side by side in each trial, each band comparator on a VOUT source of its own (15 trials a sample instead of 29). On samples 1 to 3 at tt the half threshold moved by +0.20 to +0.24 mV and the full one by -0.04 to -0.07 mV, four to five times the search's 0.05 mV resolution: in the product both comparators see one VOUT, so near one comparator's trip the other decides firmly, and a partner deciding near its own trip kicks VREF differently.
+- The clean-clone CI run of 8eeba74, which has the cuts above (2026-12-25 from 23:03, the machine otherwise idle), took 134.2 minutes (8,050 s) and ended SIGNOFF OPEN, exit 0, every failing row on signoff/pending. Every figure matched the CI run of 393798d, and where that run gave none (droop and guard band at ss_cold, powerdown) that of 13ec423: droop 51.39, 56.21 and 56.94 mV, samples 50.01 to 52.08 mV, guard band 24.02 to 28.81 mV, powerdown 4.4927 nA, quiescent 77.79 nA, quiescent_hot 194.58 nA, powerdown_hot 38.71 nA, efficiency 86.14 to 89.87%, wake_ready 8.93 to 27.91 us, the comparator and band rows to the digit. Its runs took some 1,020 run-minutes, read from when each run's log first appeared (looked for every 30 s) and from its last write: droop 389 (the step runs 1,247 to 2,543 s of analysis), load300 265, powerdown 87, idle 72, wake 70, sa_band_offset 70, apg_clock_phase 51, apg_wake_forced 8, sa_offset 7. The droop step runs took 1,247 s (ff_hot) to 2,050 s (tt) against 1,451 and 1,804 s in the CI run of 393798d, so the machine ran at about the speed of that afternoon, some 1.5 times slower than on 2026-12-24. Every cut left that moves no point is taken; what remains is the converter's own events and starts (shared/architecture.md, CPU time). A CI run within 120 minutes on such a day needs about 200 run-minutes less.
+
+## Leakage at 70 C, block by block (schematic, 2026-12-26)
+
+- The leakage bench (make leakage) had fallen behind the pulse path's pins again: since the band comparators came in on 2026-12-23 apg has seven more pins (the band comparators' cmp and done, their clock and the full and half codes), and ngspice stopped at once with "Too few parameters for subcircuit type apg". The bench now drives those inputs from cells held low, loads the outputs, and runs the two band comparators on a supply of their own on the main comparator's clock.
+- With it (`signoff sim signoff/huaca_rail.toml leakage --corner tt,ss_cold,ff_hot`) the control's static current is 43.2 (tt), 21.5 (ss_cold) and 424.4 nA (ff_hot), against 39.6, 21.2 and 320.3 before the band comparators: the band comparators 0.87, 0.12 and 28.6 nA, and the pulse path, held in reset, 9.87, 0.73 and 302.5 nA against 226.9 at ff_hot. Switches and drivers from VIN, pacer, one-shot and zcd gave the figures of the README's block table again.
+- At the conditions of quiescent_hot (typical transistors, 70 C, VDDL 1.32 V, VIN 2.5 V; `--corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`): control 101.0 nA, of which the pulse path 49.8, the detector 30.3 (its budget is 30), the reference 11.6 (its core budget is 10), the band comparators 4.5, the main comparator 2.2, zcd 1.3, one-shot 0.9, pacer 0.3; 20.5 nA from VIN, twice the switches' and drivers' 10 nA budget at typical. The idle run there draws 174.1 nA from VDDL (clean-clone CI runs of 393798d and 8eeba74), so some 73 nA come from what the bench leaves out or holds otherwise: the mode controller's gates, the cells that CLK32K switches, and the pulse path out of reset. quiescent_hot needs about 95 nA less in all; the pulse path's cells, the controller's gates and the detector hold most of it.
+- The mode controller's 47 gates alone (build/mc/mc_gates.sp in a scratch deck, clock low, out of reset, static inputs, typical transistors) draw 7.6 nA at 27 C and 1.2 V and 41.1 nA at 70 C and 1.32 V, so they hold some 41 of those 73 nA; the rest, about 32 nA, lies in the cells that CLK32K switches and in the pulse path out of reset, which no bench has split yet.
+- The same account at 27 C and 1.2 V (tt): idle draws 77.01 nA from VDDL (clean-clone CI run of 8eeba74), the leakage bench's control 43.2 nA and the controller's gates 7.6 nA, which leaves about 26 nA for the switched cells and the pulse path out of reset, against about 32 nA at 70 C. So the part that grows with temperature is leakage (43 to 101 nA in the blocks, 8 to 41 nA in the controller's gates, 0.8 to 20.5 nA from VIN), and the part that stays near 26 to 32 nA behaves like the switching charge of CLK32K's edges, which the architecture budgets at about 1.4 nA a clocked flip-flop. A mend has to take about 95 nA out of the leakage at 70 C.
