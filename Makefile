@@ -29,7 +29,7 @@ mc: all
 
 # the converter at one corner, all its benches' figures
 typical: all
-	for bench in load300 idle powerdown wake droop bias_start bias_loop; do \
+	for bench in load300 idle powerdown wake droop ready_step bias_start bias_loop; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	signoff sim $(CONFIG) dvfs_long --corner $(CORNER) --at iload=10u,300u
 
@@ -62,9 +62,9 @@ dvfs-corners: all
 	for corner in $(CORNERS); do for load in 10u 300u; do \
 	  signoff sim $(CONFIG) dvfs_long --corner $$corner --at iload=$$load || exit 1; done; done
 
-# the load step 1.9 us after READY at every corner: CI stops its runs at 1 minute
+# the load step 1.9 us after READY at every corner
 ready-step: all
-	signoff sim $(CONFIG) ready_step_long --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) ready_step --corner tt,ss_cold,ff_hot
 
 dvfs-heavy: all
 	signoff sim $(CONFIG) dvfs_heavy --corner tt --at iload=10m --at vin=1.5

@@ -16,7 +16,7 @@ xg3n g3b G3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 * o and p are held idle for a few microseconds after PD falls, while nb and pb settle
 xensrc en PB VDDL VDDL sg13_lv_pmos w=0.6u l=2u ng=4 as=0.1275p ad=0.1275p ps=2.45u pd=2.45u
 xenrst en PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcen en VSS cap_cmim w=3.6u l=3.6u
+xcen en VSS cap_cmim w=2.55u l=2.55u ; 6.5 um2: en crosses enb's threshold before BIAS_OK rises at every corner, 25.0 against 30.1 us after PD at ss, 0 C, 1.08 V
 xenp enb en VDDL VDDL sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, en ramps slowly
 xenn enb en VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -294,10 +294,10 @@ The converter decks were read and rerun at other conditions outside CI. The repa
      - The trim is searched on the converter deck itself (alterparam and reset keep the draw), at 27 C and 1.2 V, then the same code is measured at the corner and the load stepped; the detector's trip after the step (det_trip_mv) is printed beside guard_mv. The trim and corner runs use a stand-in of the controller, since the co-simulation runs once a process, and only the step run loads it.
      - rows droop_mismatch and guard_band_mismatch (CI run in the README). droop at tt: guard_mv 24.45 mV, the trim run's to the last digit, det_trip_mv 33.21, droop 52.04 mV; ss_cold 24.10, 37.29 and 56.88 mV, the same within 0.01 mV at tmax 49 and 91 ns; ff_hot 28.81, 34.49 and 57.75 mV (signoff sim droop, 2026-12-23, schematic). make droop-samples over 10 samples at tt: droop 49.85 to 55.44 mV, guard band 22.54 to 25.99 mV (2026-12-24, doc/crossings.md).
    * - C14
-     - A 10 uA to 5 mA step 1.9 us after READY at ss_cold drooped 106 mV, since the detector's wake-up mask outlasted READY by 13 us.
+     - A 5 mA step 1.9 us after READY drooped 106 mV at ss_cold: the detector's wake-up mask outlasted READY.
      - serious
-     - Open. READY waiting for the mask's end was tried and taken out.
-     - row droop_ready, pending.
+     - Mask capacitor halved; the mask ends before BIAS_OK at every corner.
+     - droop_ready: 36.15, 40.58, 35.40 mV.
    * - C15
      - The README gave MODE's lag as two CLK32K edges, read wake_ready as a wake-up from 0 V, and gave ripple as if over all periods.
      - minor

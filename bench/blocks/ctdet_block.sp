@@ -16,6 +16,11 @@ vdig vdig 0 {vdd}
 vpdin pdin 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 290u 0 290.005u {vdd})
 xpdbuf pd pdin vdig 0 sg13g2_buf_1
 
+* step ceiling over PD's rise at 290 us: a corner every 0.5 ns for 20 ns, each a breakpoint, as the
+* converter benches' governor gives, so that the PD buffer's rising edge is not entered with a long step
+vcomb comb 0 pwl(0 0 289999.0n 0 289999.5n 0.001 290000.0n 0 290000.5n 0.001 290001.0n 0 290001.5n 0.001 290002.0n 0 290002.5n 0.001 290003.0n 0 290003.5n 0.001 290004.0n 0 290004.5n 0.001 290005.0n 0 290005.5n 0.001 290006.0n 0 290006.5n 0.001 290007.0n 0 290007.5n 0.001 290008.0n 0 290008.5n 0.001 290009.0n 0 290009.5n 0.001 290010.0n 0 290010.5n 0.001 290011.0n 0 290011.5n 0.001 290012.0n 0 290012.5n 0.001 290013.0n 0 290013.5n 0.001 290014.0n 0 290014.5n 0.001 290015.0n 0 290015.5n 0.001 290016.0n 0 290016.5n 0.001 290017.0n 0 290017.5n 0.001 290018.0n 0 290018.5n 0.001)
+rcomb comb 0 1k
+
 * trim pins
 vg0 g0 0 {g0*vdd}
 vg1 g1 0 {g1*vdd}

@@ -6,7 +6,7 @@ Each pulse is one discontinuous-conduction cycle. A comparison that finds VOUT b
 
 ## Status
 
-Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores, since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 1 minute (none finished within 20 either) and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the droop_ready row (a load stepped 1.9 us after READY droops 106 mV at ss_cold, where the detector's wake-up mask outlasts READY; CI stops its runs at 1 minute, and make ready-step runs them), the quiescent and power-down rows at 70 C, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
+Every block is built as transistors, and the whole converter simulates through its events with a bench-side step governor (bench/governor.sp, doc/design-notes.md). While DVS is high each pulse is chosen inside the comparison it follows by two band comparators. The droop bench trims and steps one mismatch draw in one deck. dvfs at ss_cold does not finish within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores, since the band comparators came in, because the step finishes with many fine pulses, each a governed pulse, and to keep CI within its time CI stops every dvfs run at 1 minute (none finished within 20 either) and the reference step at ss, 70 C and VIN 2.5 V runs outside it. dvfs_settle stays in signoff/pending with its figures at tt and ff_hot from earlier runs, beside the band-comparator sigma rows, the quiescent and power-down rows at 70 C, the runs outside CI that have not finished, the CPU targets, and the rows of the model, the logic benches and the flow that are not built yet. doc/crossings.md holds the block benches at the crossing corners.
 
 ## Block diagram
 
@@ -84,7 +84,7 @@ Figures below come from the schematic (transistors, no layout yet), where a row 
 | regulation | at most 2% | tt as above; ss_cold 1.093, 0.772, 0.405; ff_hot 0.155, 0.174, 0.029 | all | transistors (load300) |
 | regulation_mismatch | at most 2% | 0.084 to 0.177 | tt, 5 samples | transistors (load300) |
 | wake_ready (project row): PD release to READY, rail at 0.98 x VREF, no load | at most 120 us | 15.69 (tt), 27.91 (ss_cold), 8.93 (ff_hot); wake-up from VOUT 0 V (row wakeup) is not measured on transistors | all | transistors (wake) |
-| droop_ready (project row) | at most 100 mV | 37.82 (tt), 106.11 (ss_cold, missed), 35.39 (ff_hot), `signoff sim` of 2026-12-25; pending, and not measured in CI, which stops its runs at 1 minute (make ready-step runs them) | all | transistors (ready_step) |
+| droop_ready (project row): a 10 uA to 5 mA step 1.9 us after READY | at most 100 mV | 36.15 (tt), 40.58 (ss_cold), 35.40 (ff_hot), `signoff sim` of 2026-12-26; the detector trips 3.40, 3.80 and 3.33 us after the step | all | transistors (ready_step) |
 | dvfs_settle_hivin (make dvfs-hivin, outside CI) | at most 25 us | 2.69, as a CI row in the clean-clone CI run of 469853a | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
 | comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00, mean and 3 sigma | tt, 30 samples | transistors (sa_offset) |
 | bias_startup | at most 40 us | 10.16 to 33.08 (ss_cold worst) | all | transistors (bias_start) |
@@ -123,7 +123,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of 8eeba74 (8 cores, 2026-12-25 from 23:03, the machine otherwise idle) took 134.2 minutes (8,050 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed and every failing row on signoff/pending; every figure it gave is the table's, droop and guard band at ss_cold and powerdown among them. That is over CI's 120 minutes: its runs took some 1,020 run-minutes, droop 389, load300 265, powerdown 87, idle 72, wake 70, the band comparator searches 70 and the pulse path's clock-phase bench 51, where a clean clone of c219945, which runs the same rows less the runs at 70 C and droop_ready, took 97.1 minutes here on 2026-12-24. The CI runs of 0cdd75f and 838cb0e did not end within the landing machine's 120 minutes. CI stops the dvfs and ready_step runs at 1 minute, the droop and ready_step runs end 10.2 us after the step, the load300 runs above VDDL 1.1 V at their window's close (124.3 us), and each comparator trial at its decision; where a run's time goes, the changes tried and not taken, and the earlier CI runs are in doc/design-notes.md (CI time). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
+A whole `bash .ci/run` on a clean clone of 8eeba74 (8 cores, 2026-12-25 from 23:03, the machine otherwise idle) took 134.2 minutes (8,050 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed and every failing row on signoff/pending; every figure it gave is the table's, droop and guard band at ss_cold and powerdown among them. That is over CI's 120 minutes: its runs took some 1,020 run-minutes, droop 389, load300 265, powerdown 87, idle 72, wake 70, the band comparator searches 70 and the pulse path's clock-phase bench 51, where a clean clone of c219945, which runs the same rows less the runs at 70 C and droop_ready, took 97.1 minutes here on 2026-12-24. The CI runs of 0cdd75f and 838cb0e did not end within the landing machine's 120 minutes. CI stops the dvfs runs at 1 minute, the droop and ready_step runs end 10.2 us after the step, the load300 runs above VDDL 1.1 V at their window's close (124.3 us), and each comparator trial at its decision; where a run's time goes, the changes tried and not taken, and the earlier CI runs are in doc/design-notes.md (CI time). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
 
 `make dvfs-hivin` and `make dvfs-corners` run the dvfs deck with 90 minutes a run (bench dvfs_long), and `make typical` runs it at 10 and 300 uA.
 

@@ -191,8 +191,13 @@ Failures met while building the first cut, each with its cause and the fix or th
 - With attempt 1, runs that passed before stopped where the step sequence moved. ctdet_block at tt, code 15, stopped at the reference's BIAS_OK snap, where the bench has no breakpoints, and passed at tmax 40 and 60 ns. The idle deck at tt stopped at 3.409 us in the supply ramp (step 8.75e-20 s, VDDL at 0.397 V, just under the governor's ramp window at 0.4 V), with an operating point equal to the present netlist's within 1 mV on every node; 6 us runs passed at tmax 49 and 91 ns, and at 49, 70 and 91 ns with the window opened at 0.3 V. With that window the clean-clone CI run of ae0b3a2 (2026-12-25) gave droop 51.39 mV and guard band 24.45 mV at tt and powerdown 4.53 nA, but the droop deck's step run at ss_cold stopped in its operating point (gmin and source stepping and the transient operating point failed after the trim, 25.57 mV, and the corner run, 24.11 mV), as the band comparators' resize did, and the idle run at tt did not finish within the bench's 30 minutes, where it took 20 to 25 before. The run was stopped at 48 minutes, and the change and the window were taken out.
 - Where the idle run's time went with attempt 1: the idle deck at tt run to 70 us, side by side with the present netlist's, took 1,009 s of analysis against 821 s, with 12,303 accepted points against 11,624, most of the extra in the supply ramp under the 0.3 V window (scratch runs of 2026-12-25, with the CI run sharing the cores for their first 15 minutes). In the clean-clone CI run of 47dd098, on the present netlist, the idle run at tt took 29 of its 30 minutes, with the two runs at 70 C beside it from the start, so the bench now has 40.
 - A next attempt has to carry the droop step run's operating point at ss_cold with the netlist changed (the step run cannot take a DC operating point first, because the co-simulation runs once a process), for instance by starting that run with VIN ramped as well, so that the operating point at time zero has every supply at zero, and be checked on every converter deck at every corner before a CI run.
-- A lead for the next attempt, from scratch decks of bias and ctdet alone (the kit's corner headers, trim code 7, PD falling at 5 us, VOUT held at VREF, 2026-12-26, schematic): the mask's MIM at half its area (2.55 um square instead of 3.6) ends the mask (enb falling) at 30.0 us at ss_cold, before BIAS_OK at 35.1 us, against 48.6 us now; 10.6 us at tt (BIAS_OK 21.6 us) and 6.2 us at ff_hot (13.8 us). With VOUT at VREF from PD's release DET stayed below 5 uV at every corner for every size tried (3.6, 2.55, 2.08 and 1.8 um). A 10.6 mV/us ramp from BIAS_OK plus 3.5 us, about 1.9 us after READY, tripped DET with VOUT at 760.7 mV at ss_cold with the half-area MIM, against 685.2 mV now and 761.6 mV for a ramp from 70 us; 764.8 and 765.5 mV at tt and ff_hot, against 764.0 and 765.5 mV now. This is not a mend yet: the netlist change has to carry every converter deck's operating point and runs at every corner, and the supply and temperature ranges have to be run.
-- Attempt 2, in scratch copies only, not in the netlist yet: the same half-area MIM (2.55 um square) in cir/ctdet.sp, run on the converter decks (`signoff sim signoff/huaca_rail.toml ready_step_long`, `droop --samples 0` and `idle`, 2026-12-26, up to 8 runs sharing the cores). ready_step gave 40.58 mV at ss_cold, the detector tripping 3.80 us after the step, against 106.11 mV with no trip; 36.15 mV at tt (3.40 us) against 37.82, and 35.40 mV at ff_hot against 35.39; READY at 38.87, 26.79 and 20.21 us, against 38.85, 26.77 and 20.22. The droop deck at ss_cold passed its step run's operating point, where the first attempt stopped, and gave trim code 6, 25.57 mV at 27 C, guard band 24.09 mV (24.10 now) and droop 56.20 mV (56.21 now); idle at tt gave 77.789 nA, as now. Not yet run with it: the droop deck at tt, ff_hot and its samples, load300, powerdown, wake, dvfs, the block benches, three step settings, and the supply and temperature ranges.
+- Attempt 2, taken: the mask's MIM at half its area, 2.55 um square instead of 3.6, so that en reaches enb's threshold in half the time on the same current from PB. Scratch decks of bias and ctdet alone (the kit's corner models, trim code 7, PD falling at 5 us, VOUT held at VREF through 1 ohm, 2026-12-26, schematic) at tt, ss and ff transistors with typical, worst-case and best-case passives, at 0, 27 and 70 C and VDDL 1.08, 1.2 and 1.32 V, 27 conditions each:
+  - With 3.6 um the mask outlasted BIAS_OK at all nine ss conditions, by up to 13.7 us (0 C, 1.2 V), and a 10.6 mV/us ramp from BIAS_OK plus 3.5 us, about 1.9 us after READY, tripped DET up to 85.6 mV lower than the same ramp from 100 us (676.2 against 761.7 mV at ss, 0 C, 1.32 V).
+  - With 2.55 um the mask ends before BIAS_OK at all 27, with 5.1 us to spare at the closest (ss, 0 C, 1.08 V: 25.0 against 30.1 us after PD), and the early ramp trips within 2.6 mV of the late one (759.2 against 761.8 mV, the same condition as above). With VOUT at VREF from PD's release DET stayed below 4.6 mV, its glitch at PD's edge, with either size. VIN does not reach the reference or the detector, so the VIN range needs no run of its own.
+- With 2.55 um, on the converter decks (`signoff sim signoff/huaca_rail.toml BENCH`, 2026-12-26, up to 13 runs sharing the 8 cores): ready_step 36.15 mV (tt), 40.58 (ss_cold) and 35.40 (ff_hot), the detector tripping 3.40, 3.80 and 3.33 us after the step, against 37.82, 106.11 with no trip, and 35.39 mV with 3.6 um, READY at 26.79, 38.87 and 20.21 us; droop at tt 51.3897 mV, guard band 24.4541 mV, the detector's trip 33.22 mV; at ss_cold trim code 6, guard band 24.09 mV and droop 56.20 mV, where the first attempt had stopped in the step run's operating point; at ff_hot trim code 7, guard band 28.8094 mV and droop 56.9429 mV, the detector's trip 34.49 mV; idle at tt 77.789 nA; powerdown 4.4927 nA at tt and 38.709 nA at 70 C, as before; wake_ready 15.71, 27.93 and 8.92 us against 15.69, 27.91 and 8.93; load300 at the three corners and three references efficiency 83.56 to 91.83% (86.135 at ff_hot, 89.3385 at tt and 89.867 at ss_cold with VREF 0.8 V) and regulation within 1.0924%, each within 0.001 points of the README's figures. Block benches at the three corners: bias_start 10.17 to 33.12 us (33.08 before at ss_cold), bias_loop within 0.364, and ctdet_block the same guard bands and delays at codes 0, 7 and 15, its current at ss_cold 20.58 against 22.48 nA in its window from 60 to 80 us, where en no longer charges.
+- ctdet_block at the ss_fastrc crossing stopped with 'timestep too small' 2 ns into PD's rising edge at 290 us, inside the PD buffer, for every code and at tmax 40, 50 and 60 ns, where the bench has no breakpoints; with 3.6 um it passes. A corner every 0.5 ns from 289.999 to 290.019 us (a PWL on a 1 kohm resistor, as the converter decks' governor does with its windows) carried it at all three settings. The same ceiling over PD's fall at 5 us as well moved the steps from there on, and the run at tt then stopped at BIAS_OK's snap (21.6 us), where the first attempt's run had also stopped, so only the rising edge has it. With it ctdet_block passed at tt, ss_cold, ff_hot and the four crossings at tmax 50 ns, and at 40 and 60 ns in scratch copies of those runs, with the figures of doc/crossings.md.
+- droop_ready leaves signoff/pending, so CI runs the three ready_step runs whole, with 60 minutes, and the bench ready_step_long, which ran them outside CI, is gone; make ready-step runs the ready_step bench.
+- Not run with 2.55 um outside CI: dvfs, which CI stops at 1 minute (pending), load300's samples, idle at 70 C, and the converter decks at other step settings, since the change moves the mask's end, not a step window. The comparator and pulse-path benches hold no detector.
 
 ## CI time (schematic, 2026-12-25)
 
