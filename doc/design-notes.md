@@ -185,11 +185,11 @@ Failures met while building the first cut, each with its cause and the fix or th
 ## The detector's wake-up mask and READY (schematic, 2026-12-25)
 
 - A load stepped just after READY goes unseen at ss_cold. After PD falls, ctdet holds o low and p high until en, charged from PB into its MIM capacitor, crosses the enb inverter, and the p clamp takes en itself as its gate, so p lets go only as en nears VDDL. The mask follows the bias current, and at ss_cold it outlasts BIAS_OK by some 13 us, while READY follows BIAS_OK and the wake decision at once: in a traced run of the deck's first version at ss_cold en was still at 0.50 V and enb at 0.97 V 12 us after READY.
-- The ready_step deck (row droop_ready) steps the load from 10 uA to 5 mA with 100 ns edges 1.9 us after READY, with the rail started 1 mV above VREF so that READY follows BIAS_OK with no wake pulse, and detector trim code 7. With the present netlist (`signoff sim signoff/huaca_rail.toml ready_step --corner NAME`, 2026-12-25, up to 8 runs sharing the 8 cores) the droop is 106.11 mV at ss_cold, with no detector trip inside the run, 37.82 mV at tt and 35.39 mV at ff_hot, where the detector trips 3.55 and 3.33 us after the step. The row is pending.
+- The ready_step deck (row droop_ready) steps the load from 10 uA to 5 mA with 100 ns edges 1.9 us after READY, with the rail started 1 mV above VREF so that READY follows BIAS_OK with no wake pulse, and detector trim code 7. With the 3.6 um mask capacitor (`signoff sim signoff/huaca_rail.toml ready_step --corner NAME`, 2026-12-25, up to 8 runs sharing the 8 cores) the droop is 106.11 mV at ss_cold, with no detector trip inside the run, 37.82 mV at tt and 35.39 mV at ff_hot, where the detector trips 3.55 and 3.33 us after the step. The row was pending until attempt 2 below.
 - A first version of the deck stepped 0.65 us after READY and gave 86.66 mV at ss_cold, which met the limit and hid the fault. The decision that clears the wake latch also starts one pacing period, because the arm latch held it, and that period's comparison, 1.71 us after READY, caught the falling rail and fired one pulse; the rail then fell 90 mV from the pulse's top with the detector still masked. The step now follows that comparison, and the deck stops with an error where the path is still pacing or armed at the step.
 - Attempt 1, taken out. An inverter after enb gave ctdet an ARMED output, which drove the p clamp in place of en, so that both clamps let go on one sharp edge, and the pulse path's READY became the AND of the cleared wake latch and ARMED. In scratch runs ready_step gave 36.17 mV at tt, 40.13 mV at ss_cold and 35.39 mV at ff_hot, the detector tripping 3.40, 3.76 and 3.33 us after the step, with READY at 49.27 us at ss_cold against 38.85 us; wake_ready at ss_cold rose from 27.91 to 37.22 us, and bias_start, bias_loop, apg_wake_forced and ctdet_block held at every corner. The pulse path's port first had the name ARMED, which ngspice, being case-blind, joined to the arm latch's net armed inside apg, so READY was a 0.6 ns pulse and no load ever stepped; it was renamed DETARMED.
-- With attempt 1, runs that passed before stopped where the step sequence moved. ctdet_block at tt, code 15, stopped at the reference's BIAS_OK snap, where the bench has no breakpoints, and passed at tmax 40 and 60 ns. The idle deck at tt stopped at 3.409 us in the supply ramp (step 8.75e-20 s, VDDL at 0.397 V, just under the governor's ramp window at 0.4 V), with an operating point equal to the present netlist's within 1 mV on every node; 6 us runs passed at tmax 49 and 91 ns, and at 49, 70 and 91 ns with the window opened at 0.3 V. With that window the clean-clone CI run of ae0b3a2 (2026-12-25) gave droop 51.39 mV and guard band 24.45 mV at tt and powerdown 4.53 nA, but the droop deck's step run at ss_cold stopped in its operating point (gmin and source stepping and the transient operating point failed after the trim, 25.57 mV, and the corner run, 24.11 mV), as the band comparators' resize did, and the idle run at tt did not finish within the bench's 30 minutes, where it took 20 to 25 before. The run was stopped at 48 minutes, and the change and the window were taken out.
-- Where the idle run's time went with attempt 1: the idle deck at tt run to 70 us, side by side with the present netlist's, took 1,009 s of analysis against 821 s, with 12,303 accepted points against 11,624, most of the extra in the supply ramp under the 0.3 V window (scratch runs of 2026-12-25, with the CI run sharing the cores for their first 15 minutes). In the clean-clone CI run of 47dd098, on the present netlist, the idle run at tt took 29 of its 30 minutes, with the two runs at 70 C beside it from the start, so the bench now has 40.
+- With attempt 1, runs that passed before stopped where the step sequence moved. ctdet_block at tt, code 15, stopped at the reference's BIAS_OK snap, where the bench has no breakpoints, and passed at tmax 40 and 60 ns. The idle deck at tt stopped at 3.409 us in the supply ramp (step 8.75e-20 s, VDDL at 0.397 V, just under the governor's ramp window at 0.4 V), with an operating point within 1 mV of the earlier netlist's on every node; 6 us runs passed at tmax 49 and 91 ns, and at 49, 70 and 91 ns with the window opened at 0.3 V. With that window the clean-clone CI run of ae0b3a2 (2026-12-25) gave droop 51.39 mV and guard band 24.45 mV at tt and powerdown 4.53 nA, but the droop deck's step run at ss_cold stopped in its operating point (gmin and source stepping and the transient operating point failed after the trim, 25.57 mV, and the corner run, 24.11 mV), as the band comparators' resize did, and the idle run at tt did not finish within the bench's 30 minutes, where it took 20 to 25 before. The run was stopped at 48 minutes, and the change and the window were taken out.
+- Where the idle run's time went with attempt 1: the idle deck at tt run to 70 us, side by side with the earlier netlist's, took 1,009 s of analysis against 821 s, with 12,303 accepted points against 11,624, most of the extra in the supply ramp under the 0.3 V window (scratch runs of 2026-12-25, with the CI run sharing the cores for their first 15 minutes). In the clean-clone CI run of 47dd098, on the earlier netlist, the idle run at tt took 29 of its 30 minutes, with the two runs at 70 C beside it from the start, so the bench now has 40.
 - A next attempt has to carry the droop step run's operating point at ss_cold with the netlist changed (the step run cannot take a DC operating point first, because the co-simulation runs once a process), for instance by starting that run with VIN ramped as well, so that the operating point at time zero has every supply at zero, and be checked on every converter deck at every corner before a CI run.
 - Attempt 2, taken: the mask's MIM at half its area, 2.55 um square instead of 3.6, so that en reaches enb's threshold in half the time on the same current from PB. Scratch decks of bias and ctdet alone (the kit's corner models, trim code 7, PD falling at 5 us, VOUT held at VREF through 1 ohm, 2026-12-26, schematic) at tt, ss and ff transistors with typical, worst-case and best-case passives, at 0, 27 and 70 C and VDDL 1.08, 1.2 and 1.32 V, 27 conditions each:
   - With 3.6 um the mask outlasted BIAS_OK at all nine ss conditions, by up to 13.7 us (0 C, 1.2 V), and a 10.6 mV/us ramp from BIAS_OK plus 3.5 us, about 1.9 us after READY, tripped DET up to 85.6 mV lower than the same ramp from 100 us (676.2 against 761.7 mV at ss, 0 C, 1.32 V).
@@ -198,10 +198,13 @@ Failures met while building the first cut, each with its cause and the fix or th
 - ctdet_block at the ss_fastrc crossing stopped with 'timestep too small' 2 ns into PD's rising edge at 290 us, inside the PD buffer, for every code and at tmax 40, 50 and 60 ns, where the bench has no breakpoints; with 3.6 um it passes. A corner every 0.5 ns from 289.999 to 290.019 us (a PWL on a 1 kohm resistor, as the converter decks' governor does with its windows) carried it at all three settings. The same ceiling over PD's fall at 5 us as well moved the steps from there on, and the run at tt then stopped at BIAS_OK's snap (21.6 us), where the first attempt's run had also stopped, so only the rising edge has it. With it ctdet_block passed at tt, ss_cold, ff_hot and the four crossings at tmax 50 ns, and at 40 and 60 ns in scratch copies of those runs, with the figures of doc/crossings.md.
 - droop_ready leaves signoff/pending, so CI runs the three ready_step runs whole, with 60 minutes, and the bench ready_step_long, which ran them outside CI, is gone; make ready-step runs the ready_step bench.
 - Not run with 2.55 um outside CI: dvfs, which CI stops at 1 minute (pending), load300's samples, idle at 70 C, and the converter decks at other step settings, since the change moves the mask's end, not a step window. The comparator and pulse-path benches hold no detector.
+- The clean-clone CI run of d3b2497 (2026-12-26 from 05:40, one scratch run beside it for its first 1.3 minutes) took 73.1 minutes (4,385 s) and ended SIGNOFF OPEN, exit 0, pytest's 59 tests passed and every failing row on signoff/pending. droop_ready 36.15, 40.58 and 35.40 mV and the droop deck's figures were those of the runs above to the digit: droop 51.39, 56.20 and 56.94 mV, samples 50.01 to 52.08 mV, guard band 24.09 to 28.81 mV, samples 24.02 to 25.99 mV. quiescent 77.79 nA, powerdown 4.49 nA, quiescent_hot 194.58 nA and powerdown_hot 38.71 nA as before; efficiency 86.14 to 89.87% and regulation within 1.092%; wake_ready 8.92 to 27.93 us; bias_startup 10.17 to 33.12 us; the comparator and band rows as before. Its runs took some 570 run-minutes (droop 196, load300 138, sa_band_offset 45, powerdown 43, wake 39, ready_step 38, idle 35, apg_clock_phase 26), about half of what the same kinds of runs took on 2026-12-25, so the machine ran about twice as fast as then; ready_step at ss_cold, started at 54.5 minutes once every locked run had started, ended last.
+- That run noted that ready_step's operating point at ss_cold converged only by ngspice's transient fallback: at time zero, where VDDL is 0 V, gmin and source stepping failed. A 20 ns run of the same deck with the 3.6 um capacitor falls back in the same way, as a capacitor is open at the operating point, so the note does not come from this change; the run then passes BIAS_OK and READY as the deck did before (READY at 38.87 against 38.85 us).
 
 ## CI time (schematic, 2026-12-25)
 
-- The clean-clone CI run of 47dd098 (2026-12-25), with the present netlist, the runs at 70 C and droop_ready, had not ended after 120 minutes. Its runs took 1.2 to 1.4 times as long as those of c219945 (droop 33 to 53 minutes, load300 16 to 22, idle 29, powerdown 35), the runs at 70 C held two of the eight slots for their first 28 and 34 minutes (powerdown_hot 38.71 nA, quiescent_hot stopped at 30 minutes), the six dvfs runs took their 20 minutes each with none finishing, and the project rows started at 106 minutes. The idle bench has had 40 minutes since, and the dvfs runs stopped at 5 minutes, since none finishes within 20 either. With those budgets the CI run of 0cdd75f did not end within the 120 minutes of the landing machine.
+- The commits of 2026-12-25 named in these notes (ae0b3a2, 47dd098, 393798d, 0cdd75f, 838cb0e and 8eeba74) are not in the history: the stops that carried them did not land, as the landing machine's CI run did not end within its 120 minutes. Their work is in 7f3cd27, whose decks are those of 8eeba74 with one comment changed in bench/load300.sp, and whose leakage bench is the one this section's leakage account used.
+- The clean-clone CI run of 47dd098 (2026-12-25), with the 3.6 um mask capacitor, the runs at 70 C and droop_ready, had not ended after 120 minutes. Its runs took 1.2 to 1.4 times as long as those of c219945 (droop 33 to 53 minutes, load300 16 to 22, idle 29, powerdown 35), the runs at 70 C held two of the eight slots for their first 28 and 34 minutes (powerdown_hot 38.71 nA, quiescent_hot stopped at 30 minutes), the six dvfs runs took their 20 minutes each with none finishing, and the project rows started at 106 minutes. The idle bench has had 40 minutes since, and the dvfs runs stopped at 5 minutes, since none finishes within 20 either. With those budgets the CI run of 0cdd75f did not end within the 120 minutes of the landing machine.
 - Where a converter run's time goes: the idle deck at tt, run to 70 us with its time points written out, took 821 s for 11,624 accepted points (1,422 rejected) with 7 runs sharing the 8 cores. The supply ramp's coarse window (VDDL 0.4 to 0.8 V, ticks every 5 ns) took 2,907 points, about 4.4 a tick, since each tick cuts the step back to some 0.3 ns; PD's release 1,077; BIAS_OK and the wake decision 2,140 and 569; each CLK32K rising edge with its comparison 860 to 870, each falling edge 470 to 490, where the controller's gates switch; the quiet stretches run at the 70 ns ceiling. Matrix loading, that is the PSP devices, took 404 of 472 s on the same deck to 40 us, so the linear solver hardly matters: KLU in place of Sparse 1.3 was slower on that deck (not finished after 11 minutes against 8). The rise time of the governor's dac_bridge (1 ps, 0.1, 0.25 or 0.5 ns) changed nothing, to the point.
 - ngspice tightens trtol from 7 to 1 once XSPICE devices are present, and the governor is one. With xtrtol=7 the same 70 us took 518 s (9,867 points, 570 rejected), and the whole idle deck at tt gave 77.74 nA against 77.79 in 1,325 s; but wake stopped with 'timestep too small' at ff_hot (23.78 us) and ss_cold (42.31 us), ready_step at ff_hot (20.25 us), and xtrtol=3 stopped the idle deck at 3.36 us in the supply ramp. It was not taken.
 - One run's time at tt with up to 8 runs sharing the cores (`signoff sim`, 2026-12-25): wake 1,849 s, ready_step 1,695 s, load300 1,278 s, apg_clock_phase 993 s, apg_wake_forced 163 s, sa_offset 54 s a sample, sa_band_offset 344 s a corner run (four searches) and some 170 s a sample (two), and a droop trim run some 7.4 minutes. Scheduled in signoff's order (the locked rows first) on 8 slots, these times reproduce the start times of the CI run of 47dd098 within 8 minutes (the bias rows at 97 against 101 minutes, wake at 98 to 106 against 101 to 110, ready_step at 111 to 112 against 110 to 116), and give 0cdd75f's CI some 153 minutes on this machine today, 1,189 run-minutes. For 9bbcb2b, which runs the same rows as c219945, the same schedule gives 144 minutes, against 97 for c219945's clean-clone run here on 2026-12-24 and 5,316 s for 9bbcb2b's landed CI: the same runs take about 1.5 times as long here today.
