@@ -100,7 +100,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | switch and driver leakage from VIN, nA (leakage) | 0.78 | 0.013 | 81.3 | 10 (tt), 250 (ff_hot) |
-| control static current, all blocks, nA (leakage, 2026-12-26) | 43.2 | 21.5 | 424.4 | |
+| control static current, all blocks, nA (leakage, 2026-12-26, with the half-area mask capacitor) | 43.2 | 20.9 | 424.4 | |
 | pacer idle, nA (leakage, 2026-12-23) | 0.079 | 0.0097 | 1.483 | |
 | one-shot idle, nA (leakage, with the 271 um charging resistor) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
 | zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |

@@ -227,6 +227,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 
 - The leakage bench (make leakage) had fallen behind the pulse path's pins again: since the band comparators came in on 2026-12-23 apg has seven more pins (the band comparators' cmp and done, their clock and the full and half codes), and ngspice stopped at once with "Too few parameters for subcircuit type apg". The bench now drives those inputs from cells held low, loads the outputs, and runs the two band comparators on a supply of their own on the main comparator's clock.
 - With it (`signoff sim signoff/huaca_rail.toml leakage --corner tt,ss_cold,ff_hot`) the control's static current is 43.2 (tt), 21.5 (ss_cold) and 424.4 nA (ff_hot), against 39.6, 21.2 and 320.3 before the band comparators: the band comparators 0.87, 0.12 and 28.6 nA, and the pulse path, held in reset, 9.87, 0.73 and 302.5 nA against 226.9 at ff_hot. Switches and drivers from VIN, pacer, one-shot and zcd gave the figures of the README's block table again.
+- With the detector's mask capacitor at half its area (2.55 um square) the same runs give 43.24 (tt), 20.87 (ss_cold) and 424.39 nA (ff_hot), and 101.03 nA at the conditions of quiescent_hot (2026-12-26): only ss_cold moves, where en no longer charges in the bench's window from 50 to 60 us, the detector drawing 14.19 nA.
 - At the conditions of quiescent_hot (typical transistors, 70 C, VDDL 1.32 V, VIN 2.5 V; `--corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`): control 101.0 nA, of which the pulse path 49.8, the detector 30.3 (its budget is 30), the reference 11.6 (its core budget is 10), the band comparators 4.5, the main comparator 2.2, zcd 1.3, one-shot 0.9, pacer 0.3; 20.5 nA from VIN, twice the switches' and drivers' 10 nA budget at typical. The idle run there draws 174.1 nA from VDDL (clean-clone CI runs of 393798d and 8eeba74), so some 73 nA come from what the bench leaves out or holds otherwise: the mode controller's gates, the cells that CLK32K switches, and the pulse path out of reset. quiescent_hot needs about 95 nA less in all; the pulse path's cells, the controller's gates and the detector hold most of it.
 - The mode controller's 47 gates alone (build/mc/mc_gates.sp in a scratch deck, clock low, out of reset, static inputs, typical transistors) draw 7.6 nA at 27 C and 1.2 V and 41.1 nA at 70 C and 1.32 V, so they hold some 41 of those 73 nA; the rest, about 32 nA, lies in the cells that CLK32K switches and in the pulse path out of reset, which no bench has split yet.
 - The same account at 27 C and 1.2 V (tt): idle draws 77.01 nA from VDDL (clean-clone CI run of 8eeba74), the leakage bench's control 43.2 nA and the controller's gates 7.6 nA, which leaves about 26 nA for the switched cells and the pulse path out of reset, against about 32 nA at 70 C. So the part that grows with temperature is leakage (43 to 101 nA in the blocks, 8 to 41 nA in the controller's gates, 0.8 to 20.5 nA from VIN), and the part that stays near 26 to 32 nA behaves like the switching charge of CLK32K's edges, which the architecture budgets at about 1.4 nA a clocked flip-flop. A mend has to take about 95 nA out of the leakage at 70 C.
