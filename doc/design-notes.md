@@ -194,10 +194,10 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Attempt 2, taken: the mask's MIM at half its area, 2.55 um square instead of 3.6, so that en reaches enb's threshold in half the time on the same current from PB. Scratch decks of bias and ctdet alone (the kit's corner models, trim code 7, PD falling at 5 us, VOUT held at VREF through 1 ohm, 2026-12-26, schematic) at tt, ss and ff transistors with typical, worst-case and best-case passives, at 0, 27 and 70 C and VDDL 1.08, 1.2 and 1.32 V, 27 conditions each:
   - With 3.6 um the mask outlasted BIAS_OK at all nine ss conditions, by up to 13.7 us (0 C, 1.2 V), and a 10.6 mV/us ramp from BIAS_OK plus 3.5 us, about 1.9 us after READY, tripped DET up to 85.6 mV lower than the same ramp from 100 us (676.2 against 761.7 mV at ss, 0 C, 1.32 V).
   - With 2.55 um the mask ends before BIAS_OK at all 27, with 5.1 us to spare at the closest (ss, 0 C, 1.08 V: 25.0 against 30.1 us after PD), and the early ramp trips within 2.6 mV of the late one (759.2 against 761.8 mV, the same condition as above). With VOUT at VREF from PD's release DET stayed below 4.6 mV, its glitch at PD's edge, with either size. VIN does not reach the reference or the detector, so the VIN range needs no run of its own.
-- With 2.55 um, on the converter decks (`signoff sim signoff/huaca_rail.toml BENCH`, 2026-12-26, up to 13 runs sharing the 8 cores): ready_step 36.15 mV (tt), 40.58 (ss_cold) and 35.40 (ff_hot), the detector tripping 3.40, 3.80 and 3.33 us after the step, against 37.82, 106.11 with no trip, and 35.39 mV with 3.6 um, READY at 26.79, 38.87 and 20.21 us; droop at tt 51.3897 mV, guard band 24.4541 mV, the detector's trip 33.22 mV; at ss_cold trim code 6, guard band 24.09 mV and droop 56.20 mV, where the first attempt had stopped in the step run's operating point; at ff_hot trim code 7, guard band 28.8094 mV and droop 56.9429 mV, the detector's trip 34.49 mV; idle at tt 77.789 nA; powerdown 4.4927 nA at tt and 38.709 nA at 70 C, as before; wake_ready 15.71, 27.93 and 8.92 us against 15.69, 27.91 and 8.93; load300 at the three corners and three references efficiency 83.56 to 91.83% (86.135 at ff_hot, 89.3385 at tt and 89.867 at ss_cold with VREF 0.8 V) and regulation within 1.0924%, each within 0.001 points of the README's figures. Block benches at the three corners: bias_start 10.17 to 33.12 us (33.08 before at ss_cold), bias_loop within 0.364, and ctdet_block the same guard bands and delays at codes 0, 7 and 15, its current at ss_cold 20.58 against 22.48 nA in its window from 60 to 80 us, where en no longer charges.
+- With 2.55 um, on the converter decks (`signoff sim signoff/huaca_rail.toml BENCH`, 2026-12-26, up to 13 runs sharing the 8 cores): ready_step 36.15 mV (tt), 40.58 (ss_cold) and 35.40 (ff_hot), the detector tripping 3.40, 3.80 and 3.33 us after the step, against 37.82, 106.11 with no trip, and 35.39 mV with 3.6 um, READY at 26.79, 38.87 and 20.21 us; droop at tt 51.3897 mV, guard band 24.4541 mV, the detector's trip 33.22 mV; at ss_cold trim code 6, guard band 24.09 mV and droop 56.20 mV, where the first attempt had stopped in the step run's operating point; at ff_hot trim code 7, guard band 28.8094 mV and droop 56.9429 mV, the detector's trip 34.49 mV; the five samples at tt droop 50.01 to 52.08 mV and guard band 24.02 to 25.99 mV; idle 77.789 nA at tt and 194.58 nA at 70 C; powerdown 4.4927 nA at tt and 38.709 nA at 70 C, as before; wake_ready 15.71, 27.93 and 8.92 us against 15.69, 27.91 and 8.93; load300 at the three corners and three references efficiency 83.56 to 91.83% (86.135 at ff_hot, 89.3385 at tt and 89.867 at ss_cold with VREF 0.8 V) and regulation within 1.0924%, each within 0.001 points of the README's figures. Block benches at the three corners: bias_start 10.17 to 33.12 us (33.08 before at ss_cold), bias_loop within 0.364, and ctdet_block the same guard bands and delays at codes 0, 7 and 15, its current at ss_cold 20.58 against 22.48 nA in its window from 60 to 80 us, where en no longer charges.
 - ctdet_block at the ss_fastrc crossing stopped with 'timestep too small' 2 ns into PD's rising edge at 290 us, inside the PD buffer, for every code and at tmax 40, 50 and 60 ns, where the bench has no breakpoints; with 3.6 um it passes. A corner every 0.5 ns from 289.999 to 290.019 us (a PWL on a 1 kohm resistor, as the converter decks' governor does with its windows) carried it at all three settings. The same ceiling over PD's fall at 5 us as well moved the steps from there on, and the run at tt then stopped at BIAS_OK's snap (21.6 us), where the first attempt's run had also stopped, so only the rising edge has it. With it ctdet_block passed at tt, ss_cold, ff_hot and the four crossings at tmax 50 ns, and at 40 and 60 ns in scratch copies of those runs, with the figures of doc/crossings.md.
 - droop_ready leaves signoff/pending, so CI runs the three ready_step runs whole, with 60 minutes, and the bench ready_step_long, which ran them outside CI, is gone; make ready-step runs the ready_step bench.
-- Not run with 2.55 um outside CI: dvfs, which CI stops at 1 minute (pending), load300's samples, idle at 70 C, and the converter decks at other step settings, since the change moves the mask's end, not a step window. The comparator and pulse-path benches hold no detector.
+- Not run with 2.55 um outside CI: dvfs, which CI stops at 1 minute (pending), load300's samples, and the converter decks at other step settings, since the change moves the mask's end, not a step window. The comparator and pulse-path benches hold no detector.
 - The clean-clone CI run of d3b2497 (2026-12-26 from 05:40, one scratch run beside it for its first 1.3 minutes) took 73.1 minutes (4,385 s) and ended SIGNOFF OPEN, exit 0, pytest's 59 tests passed and every failing row on signoff/pending. droop_ready 36.15, 40.58 and 35.40 mV and the droop deck's figures were those of the runs above to the digit: droop 51.39, 56.20 and 56.94 mV, samples 50.01 to 52.08 mV, guard band 24.09 to 28.81 mV, samples 24.02 to 25.99 mV. quiescent 77.79 nA, powerdown 4.49 nA, quiescent_hot 194.58 nA and powerdown_hot 38.71 nA as before; efficiency 86.14 to 89.87% and regulation within 1.092%; wake_ready 8.92 to 27.93 us; bias_startup 10.17 to 33.12 us; the comparator and band rows as before. Its runs took some 570 run-minutes (droop 196, load300 138, sa_band_offset 45, powerdown 43, wake 39, ready_step 38, idle 35, apg_clock_phase 26), about half of what the same kinds of runs took on 2026-12-25, so the machine ran about twice as fast as then; ready_step at ss_cold, started at 54.5 minutes once every locked run had started, ended last.
 - That run noted that ready_step's operating point at ss_cold converged only by ngspice's transient fallback: at time zero, where VDDL is 0 V, gmin and source stepping failed. A 20 ns run of the same deck with the 3.6 um capacitor falls back in the same way, as a capacitor is open at the operating point, so the note does not come from this change; the run then passes BIAS_OK and READY as the deck did before (READY at 38.87 against 38.85 us).
 
