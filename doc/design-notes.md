@@ -199,6 +199,7 @@ Failures met while building the first cut, each with its cause and the fix or th
 - droop_ready leaves signoff/pending, so CI runs the three ready_step runs whole, with 60 minutes, and the bench ready_step_long, which ran them outside CI, is gone; make ready-step runs the ready_step bench.
 - Not run with 2.55 um outside CI: dvfs, which CI stops at 1 minute (pending), load300's samples, and the converter decks at other step settings, since the change moves the mask's end, not a step window. The comparator and pulse-path benches hold no detector.
 - The clean-clone CI run of d3b2497 (2026-12-26 from 05:40, one scratch run beside it for its first 1.3 minutes) took 73.1 minutes (4,385 s) and ended SIGNOFF OPEN, exit 0, pytest's 59 tests passed and every failing row on signoff/pending. droop_ready 36.15, 40.58 and 35.40 mV and the droop deck's figures were those of the runs above to the digit: droop 51.39, 56.20 and 56.94 mV, samples 50.01 to 52.08 mV, guard band 24.09 to 28.81 mV, samples 24.02 to 25.99 mV. quiescent 77.79 nA, powerdown 4.49 nA, quiescent_hot 194.58 nA and powerdown_hot 38.71 nA as before; efficiency 86.14 to 89.87% and regulation within 1.092%; wake_ready 8.92 to 27.93 us; bias_startup 10.17 to 33.12 us; the comparator and band rows as before. Its runs took some 570 run-minutes (droop 196, load300 138, sa_band_offset 45, powerdown 43, wake 39, ready_step 38, idle 35, apg_clock_phase 26), about half of what the same kinds of runs took on 2026-12-25, so the machine ran about twice as fast as then; ready_step at ss_cold, started at 54.5 minutes once every locked run had started, ended last.
+- A clean-clone CI run of 30b1918, which differs from d3b2497 in text alone (2026-12-26 from 06:59, with the leakage bench's four runs beside it for some 8 minutes), took 77.5 minutes (4,652 s), SIGNOFF OPEN, exit 0, and gave every row's figure of the run of d3b2497 to the digit.
 - That run noted that ready_step's operating point at ss_cold converged only by ngspice's transient fallback: at time zero, where VDDL is 0 V, gmin and source stepping failed. A 20 ns run of the same deck with the 3.6 um capacitor falls back in the same way, as a capacitor is open at the operating point, so the note does not come from this change; the run then passes BIAS_OK and READY as the deck did before (READY at 38.87 against 38.85 us).
 
 ## CI time (schematic, 2026-12-25)
