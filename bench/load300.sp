@@ -22,7 +22,7 @@ bload load 0 i = 300u*v(loadctl)
 save v(vout) v(xboard.nc) v(vinsrc) i(vvin) v(vddlsrc) i(vvddl) i(vload) v(clk32k) v(vref)
 + v(ready) v(mode1) v(mode0) v(xdut.biasok) v(xdut.xapg.arm) v(xdut.cmpclk) v(xdut.cmp) v(xdut.hson)
 * the window is the three CLK32K periods from the first edge after READY, so it ends at 124.1 us
-* where READY comes before the edge at 32.5 us (at VDDL 1.2 and 1.32 V, 20 to 27 us in the CI run of 393798d) and at 154.6 us
+* where READY comes before the edge at 32.5 us (at VDDL 1.2 and 1.32 V, 20.2 to 26.8 us in the clean-clone CI run of d3b2497) and at 154.6 us
 * where it comes before the one at 63.0 us (38.9 us at VDDL 1.08 V, 0 C). The run stops at 124.3 us
 * at the higher supplies, and goes on to 154.8 us where READY came late after all; a stop ends the
 * run at a point, so the points before it are those of the whole run. Steps of at most 70 ns between

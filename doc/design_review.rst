@@ -297,7 +297,7 @@ The converter decks were read and rerun at other conditions outside CI. The repa
      - A 5 mA step 1.9 us after READY drooped 106 mV at ss_cold: the detector's wake-up mask outlasted READY.
      - serious
      - Mask capacitor halved; the mask ends before BIAS_OK at every corner.
-     - droop_ready: 36.15, 40.58, 35.40 mV.
+     - droop_ready: 36.15, 40.58, 35.40 mV (CI run of d3b2497).
    * - C15
      - The README gave MODE's lag as two CLK32K edges, read wake_ready as a wake-up from 0 V, and gave ripple as if over all periods.
      - minor
