@@ -43,9 +43,9 @@ cgovpe gped 0 2p
 * while the one-shot ramp is within 60 mV of its threshold, while the low side carries less than
 * about 10 mA, once the pacer's second stage moves, and through the BIAS_OK snap; coarse through
 * the rest of a pulse, while the pacer's first stage or the detector's gain stage starts to fall,
-* while the reference's Schmitt node starts to fall and while VDDL ramps through 0.4 to 0.8 V,
-* where PD and the level shifters' supply-loss reset cross their thresholds, so no event is
-* entered with a long step
+* while the reference's Schmitt node starts to fall and while VDDL ramps through 0.3 to 0.8 V,
+* where the comparators' latches settle and PD and the level shifters' supply-loss reset cross
+* their thresholds, so no event is entered with a long step
 bgov gctl 0 v = (v(xdut.xapg.compare) > 0.4 || abs(v(xdut.det) - v(gdtd)) > 0.1
 + || (v(vddl) > 1 && v(xdut.xdet.p) < 0.7*v(vddl) && v(xdut.xdet.p) > 0.2*v(vddl))
 + || max(max(v(gclk), v(gclkf)), v(gevt)) > 0.5
@@ -57,7 +57,7 @@ bgov gctl 0 v = (v(xdut.xapg.compare) > 0.4 || abs(v(xdut.det) - v(gdtd)) > 0.1
 + || (v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.01 && v(gbokd) < 0.5*v(vddl))) ? 2
 + : ((v(xdut.xapg.busy) > 0.4 || (v(xdut.pacerun) > 0.4 && v(xdut.xpace.below) < v(vddl) - 0.02)
 + || (v(vddl) > 1 && v(xdut.xdet.p) < v(vddl) - 0.05 && v(xdut.xdet.p) > 0.2*v(vddl))
-+ || (v(vddl) > 0.4 && v(vddl) < 0.8)
++ || (v(vddl) > 0.3 && v(vddl) < 0.8)
 + || (v(vddl) > 1 && v(vddl) - v(xdut.xbias.s) > 0.002 && v(gbokd) < 0.5*v(vddl))) ? 1 : 0)
 agov gctl gtick govosc
 .model govosc d_osc(cntl_array=[-1 0.5 0.6 1.4 1.6 5] freq_array=[1e3 1e3 1e8 1e8 1e9 1e9]

@@ -232,3 +232,15 @@ Failures met while building the first cut, each with its cause and the fix or th
 - At the conditions of quiescent_hot (typical transistors, 70 C, VDDL 1.32 V, VIN 2.5 V; `--corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`): control 101.0 nA, of which the pulse path 49.8, the detector 30.3 (its budget is 30), the reference 11.6 (its core budget is 10), the band comparators 4.5, the main comparator 2.2, zcd 1.3, one-shot 0.9, pacer 0.3; 20.5 nA from VIN, twice the switches' and drivers' 10 nA budget at typical. The idle run there draws 174.1 nA from VDDL (clean-clone CI runs of 393798d and 8eeba74), so some 73 nA come from what the bench leaves out or holds otherwise: the mode controller's gates, the cells that CLK32K switches, and the pulse path out of reset. quiescent_hot needs about 95 nA less in all; the pulse path's cells, the controller's gates and the detector hold most of it.
 - The mode controller's 47 gates alone (build/mc/mc_gates.sp in a scratch deck, clock low, out of reset, static inputs, typical transistors) draw 7.6 nA at 27 C and 1.2 V and 41.1 nA at 70 C and 1.32 V, so they hold some 41 of those 73 nA; the rest, about 32 nA, lies in the cells that CLK32K switches and in the pulse path out of reset, which no bench has split yet.
 - The same account at 27 C and 1.2 V (tt): idle draws 77.01 nA from VDDL (clean-clone CI run of 8eeba74), the leakage bench's control 43.2 nA and the controller's gates 7.6 nA, which leaves about 26 nA for the switched cells and the pulse path out of reset, against about 32 nA at 70 C. So the part that grows with temperature is leakage (43 to 101 nA in the blocks, 8 to 41 nA in the controller's gates, 0.8 to 20.5 nA from VIN), and the part that stays near 26 to 32 nA behaves like the switching charge of CLK32K's edges, which the architecture budgets at about 1.4 nA a clocked flip-flop. A mend has to take about 95 nA out of the leakage at 70 C.
+
+## Quiescent and power-down current at 70 C (schematic, 2026-12-26)
+
+- Where the idle current goes at 70 C. The idle deck at the conditions of quiescent_hot, in a scratch copy with a 0 V source in each block's VDDL branch and one between the switched rail and the controller, over two CLK32K periods (63.04 to 124.07 us; `signoff sim signoff/huaca_rail.toml idle --corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`, before the change below): 196.44 nA, 20.50 from VIN and 175.94 from VDDL. Pulse path's cells 67.4 nA, mode controller 47.5, detector 30.3, reference 11.7, main comparator 5.9, band comparators 4.5, zcd 1.3, one-shot 0.9, pacer 0.3, level shifters 0.2. The same sources in VIN's branches stopped that run at its first step (time 1e-10 s) at tmax 60 and 70 ns, so VIN was split in an operating point instead.
+- The logic alone, pulse path and controller, draws some 115 nA there, more than the row's 100 nA with every other block at zero. Held static (scratch operating points, typical, 70 C), the controller's 47 gates draw 41.2 nA at 1.32 V and the pulse path's cells, held in reset, 50.0 nA, 0.6 to 0.9 nA a cell and some five times their figures at 27 C and 1.2 V; the rest of the 115 nA is the comparisons that CLK32K starts and the state out of reset. The kit's cells come with one threshold voltage, so no cell choice changes that figure by much.
+- VIN. In an operating point of the power stage at 70 C, VIN 2.5 V, LX held at 0.816 V (scratch deck), the high-side sg13_hv_pmos drew 19.48 of the 20.50 nA, the drivers 1.0 and the shifters 0.02 nA. It is channel leakage: 13.9 pA a 10 um finger with junction areas given or left out, in proportion to the fingers, and at l 0.6 um half of that at l 0.4 um, with the on-resistance 1.6 times as large.
+- Power-down, VDDL. An operating point of the whole macro with PD high at the same conditions, VOUT at 0.8 V (scratch deck): the pulse path's VDDL pin 7.3 nA, of which 4.8 nA the header's off leakage (VDDSW at 18 mV) and the rest the always-on cells in front of it; zcd 1.3, one-shot 0.9, detector 0.85, reference 0.4, pacer 0.3, shifters 0.2 nA. The three comparators, caught mid-decision in that operating point, draw 6.7 nA in the leakage bench.
+- Attempt 1, taken: the high-side switch at half its width (7 mm in 700 fingers) and the header as a 128 um sg13_hv_pmos at l 0.4 um, which leaks 0.17 nA at 70 C against 4.8 and matches the old header's on-resistance, about 150 ohm at VDDL 1.08 V at tt and 70 C and at ss and 0 C (scratch operating points). stage_block at tt: on-resistance 1.152 against 0.569 ohm, peak current 40.89 against 41.45 mA, dead times 1.88 and 2.06 ns against 1.95 and 2.08 ns. Scratch runs (`signoff sim`, 2026-12-26): powerdown at 70 C 24.31 nA (VIN 10.88, VDDL 13.43), and 19.27 nA at 70 C, VDDL 1.08 V, VIN 1.5 V (9.33, 9.93); idle at 70 C 184.42 nA (10.76, 173.66); load300 at tt 88.96%, regulation 0.109%, ripple 21.81 mV; droop at tt 50.99 mV, guard band 24.454 mV; wake_ready at tt 15.70 us; droop_ready at tt 36.155 mV. Leakage bench: VIN 0.41 (tt), 0.0069 (ss_cold) and 42.95 nA (ff_hot) against 0.78, 0.013 and 81.3; at the conditions of quiescent_hot 10.78 nA from VIN and 100.56 nA of control.
+- Attempt 2, not taken: the pulse path without its eight output buffers on CODE and MODE, the controller's own output gates driving those nets (scratch copy of attempt 1 with the split sources): 182.08 nA over the same two periods, the pulse path's pin 110.3 nA against 114.9 in the split run before attempt 1, so 4.6 nA. The controller's co-simulation needs real cells on its outputs, and the row stays missed by some 80 nA.
+- Attempt 3, not taken: the logic at a lower supply. The same split run with the pulse path's pin, which feeds the header and so the controller, on its own 1.0 V supply: the logic drew 77.8 nA (controller 30.8) against 114.9, and the rest of the macro 65.6 nA (VIN 10.76), some 143 nA in all if a regulator fed the logic at no cost. Its outputs then swing 1.0 V into blocks on VDDL and into the SoC, so it would need a level shifter on each of its sixteen output lines, a block that the specification does not name, and the row would still be missed by over 40 nA.
+- quiescent_hot stays in signoff/pending with attempt 1's figure. To meet it the logic has to draw under about 34 nA at 70 C, since the rest of the macro draws 65.6 nA there with attempt 1 (attempt 3's run), under a third of what the kit's cells draw for the same function, which takes logic on thick-oxide devices in place of the kit's cells, or a power gate with state retention between events; the specification names a cell-based pulse path and asks no new feature here.
+- In the clean-clone CI run of 9bb7178, which has attempt 1, the droop deck's step run of mismatch sample 5 at tt stopped with 'timestep too small' at 3.2295 us, in the supply ramp with VDDL at 0.39 V, just under the governor's ramp window at 0.4 V, where the main and band comparators' latches settle as their supply passes the thresholds (the band comparator xcmpf's q and qb moved 14 mV in the last step). The same run alone to 4 us (scratch copy of that run's deck, trim code 1) stopped at the same point at tmax 70 ns and passed at 49 and 91 ns. The window now opens at 0.3 V, and with it that run passed to 4 us at tmax 49 and 70 ns. The CI run was stopped at 41 minutes, since that sample's row could no longer pass.
