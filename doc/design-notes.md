@@ -243,4 +243,4 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Attempt 2, not taken: the pulse path without its eight output buffers on CODE and MODE, the controller's own output gates driving those nets (scratch copy of attempt 1 with the split sources): 182.08 nA over the same two periods, the pulse path's pin 110.3 nA against 114.9 in the split run before attempt 1, so 4.6 nA. The controller's co-simulation needs real cells on its outputs, and the row stays missed by some 80 nA.
 - Attempt 3, not taken: the logic at a lower supply. The same split run with the pulse path's pin, which feeds the header and so the controller, on its own 1.0 V supply: the logic drew 77.8 nA (controller 30.8) against 114.9, and the rest of the macro 65.6 nA (VIN 10.76), some 143 nA in all if a regulator fed the logic at no cost. Its outputs then swing 1.0 V into blocks on VDDL and into the SoC, so it would need a level shifter on each of its sixteen output lines, a block that the specification does not name, and the row would still be missed by over 40 nA.
 - quiescent_hot stays in signoff/pending with attempt 1's figure. To meet it the logic has to draw under about 34 nA at 70 C, since the rest of the macro draws 65.6 nA there with attempt 1 (attempt 3's run), under a third of what the kit's cells draw for the same function, which takes logic on thick-oxide devices in place of the kit's cells, or a power gate with state retention between events; the specification names a cell-based pulse path and asks no new feature here.
-- In the clean-clone CI run of 9bb7178, which has attempt 1, the droop deck's step run of mismatch sample 5 at tt stopped with 'timestep too small' at 3.2295 us, in the supply ramp with VDDL at 0.39 V, just under the governor's ramp window at 0.4 V, where the main and band comparators' latches settle as their supply passes the thresholds (the band comparator xcmpf's q and qb moved 14 mV in the last step). The same run alone to 4 us (scratch copy of that run's deck, trim code 1) stopped at the same point at tmax 70 ns and passed at 49 and 91 ns. The window now opens at 0.3 V, and with it that run passed to 4 us at tmax 49 and 70 ns. The CI run was stopped at 41 minutes, since that sample's row could no longer pass.
+- In the clean-clone CI run of 9bb7178, which has attempt 1, the droop deck's step run of mismatch sample 5 at tt stopped with 'timestep too small' at 3.2295 us, in the supply ramp with VDDL at 0.39 V, just under the governor's ramp window at 0.4 V, where the main and band comparators' latches settle as their supply passes the thresholds (the band comparator xcmpf's q and qb moved 14 mV in the last step). The same run alone to 4 us (scratch copy of that run's deck, trim code 1) stopped at the same point at tmax 70 ns and passed at 49 and 91 ns. The window now opens at 0.3 V, and with it that run passed to 4 us at tmax 49, 70 and 91 ns. The CI run was stopped at 41 minutes, since that sample's row could no longer pass.
