@@ -8,9 +8,7 @@
 * the header opens only once no pulse is in flight, so a pulse that PD interrupts
 * still ends through the zero-current comparator
 xoff pdoff busy PD VDDL VSS sg13g2_nor2b_1
-* thick oxide: off it leaks 0.17 nA at 70 C against 4.8 nA for the 16 um sg13_lv_pmos it replaces,
-* which it matches on, about 150 ohm at VDDL 1.08 V
-xhdr VDDSW pdoff VDDL VDDL sg13_hv_pmos w=128u l=0.4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+xhdr VDDSW pdoff VDDL VDDL sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 * switched rail decoupling for the cells' switching current
 xcsw VDDSW VSS cap_cmim w=30u l=30u
 

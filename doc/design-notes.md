@@ -244,3 +244,5 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Attempt 3, not taken: the logic at a lower supply. The same split run with the pulse path's pin, which feeds the header and so the controller, on its own 1.0 V supply: the logic drew 77.8 nA (controller 30.8) against 114.9, and the rest of the macro 65.6 nA (VIN 10.76), some 143 nA in all if a regulator fed the logic at no cost. Its outputs then swing 1.0 V into blocks on VDDL and into the SoC, so it would need a level shifter on each of its sixteen output lines, a block that the specification does not name, and the row would still be missed by over 40 nA.
 - quiescent_hot stays in signoff/pending with attempt 1's figure. To meet it the logic has to draw under about 34 nA at 70 C, since the rest of the macro draws 65.6 nA there with attempt 1 (attempt 3's run), under a third of what the kit's cells draw for the same function, which takes logic on thick-oxide devices in place of the kit's cells, or a power gate with state retention between events; the specification names a cell-based pulse path and asks no new feature here.
 - In the clean-clone CI run of 9bb7178, which has attempt 1, the droop deck's step run of mismatch sample 5 at tt stopped with 'timestep too small' at 3.2295 us, in the supply ramp with VDDL at 0.39 V, just under the governor's ramp window at 0.4 V, where the main and band comparators' latches settle as their supply passes the thresholds (the band comparator xcmpf's q and qb moved 14 mV in the last step). The same run alone to 4 us (scratch copy of that run's deck, trim code 1) stopped at the same point at tmax 70 ns and passed at 49 and 91 ns. The window now opens at 0.3 V, and with it that run passed to 4 us at tmax 49, 70 and 91 ns. The CI run was stopped at 41 minutes, since that sample's row could no longer pass.
+- With the window at 0.3 V, the first 6 us of each converter deck, which hold the whole 0.3 to 0.4 V stretch of the ramp (scratch copies of the CI run's decks with their corner headers, the droop deck's trim run with trim code 6 and its step run with code 6, 2026-12-26): idle, powerdown, load300 at VREF 0.8 V, wake, ready_step and the droop deck's trim and step runs at tt, ss_cold and ff_hot, and the droop deck's trim and step runs of samples 1 to 5 at tt, each at tmax 49 and 91 ns, and the droop step runs at 70 ns at tt, ss_cold, ff_hot and samples 1 and 2: all 67 runs reached 6 us. At 70 ns the CI run below holds every deck whole; whole runs at 49 and 91 ns were not made.
+- In the clean-clone CI run of 21815b4 (hv header, switch at half width, window at 0.3 V) every converter run ended, but apg_wake_forced stopped at tt (82 ns) and ss_cold (217 ns), after PD's rise and outside the bench's governor windows, where the stand-in one-shot ended a pulse. With its first window widened to PD's fall it ran through and counted 3 faults at each corner (tt, ss_cold, ff_hot; tmax 1.5, 2 and 2.5 ns): VDDSW was still 1.135 V at PD's release at tt, against 0.255 V with the 16 um sg13_lv_pmos, so the forced latches held no wrong state, and HSON and LSON reached 1.15 V before BIAS_OK. The bench forces busy high as PD rises, and pdoff, now driving about seven times the gate capacitance from its nor2b_1, loses the race to the forced busy, so the header stays on. The thick-oxide header was taken out, and the widened window with it: power-down at 70 C keeps the header's 4.8 nA, some 28.9 nA in all by the figures above. A thick-oxide header wants its own driver on pdoff, checked on apg_wake_forced at every corner, before it comes back.
