@@ -100,7 +100,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | switch and driver leakage from VIN, nA (leakage, 2026-12-26, with the high-side switch at half its width) | 0.41 | 0.0069 | 42.95 | 10 (tt), 250 (ff_hot) |
-| control static current, all blocks, nA (leakage, 2026-12-26, with the thick-oxide header) | 42.97 | 20.82 | 422.89 | |
+| control static current, all blocks, nA (leakage, 2026-12-26, with the half-area mask capacitor) | 43.2 | 20.9 | 424.4 | |
 | pacer idle, nA (leakage, 2026-12-23) | 0.079 | 0.0097 | 1.483 | |
 | one-shot idle, nA (leakage, with the 271 um charging resistor) | 0.22 | 0.03 | 3.39 | 10 at ff_hot |
 | zcd idle, nA (leakage) | 0.40 | 0.06 | 5.24 | 10 at ff_hot |
@@ -112,7 +112,7 @@ Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22,
 | pacer current while running, uA (pacer_block, 2026-12-23) | 0.645 | 0.482 | 0.824 | at most 1 |
 | READY after the decision that fires no pulse, ns (apg_block) | 0.47 | 0.77 | 0.32 | |
 
-The pulse path's cells (301.0 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot. At typical transistors, 70 C, VDDL 1.32 V and VIN 2.5 V (the conditions of quiescent_hot) the same bench gives 100.6 nA of control static current, the pulse path 49.4, the detector 30.3, the reference 11.6 and the three comparators 6.6 nA, and 10.8 nA from VIN. The idle deck there, split block by block in a scratch copy over two CLK32K periods before the switch and header changed, drew 67.4 nA in the pulse path's cells and 47.5 nA in the mode controller, some 115 nA of logic leakage and the charge of the clocked comparisons, more than the row allows by itself; the three attempts at it and the analysis are in doc/design-notes.md (quiescent and power-down current at 70 C). The high-side switch has half the width of the first plan, 1.15 ohm at tt, because its off current, channel leakage, was the VIN share of idle and power-down current at 70 C (19.5 of 20.5 nA). The leakage figures are from the leakage bench of 2026-12-26 (`make leakage`, and `signoff sim signoff/huaca_rail.toml leakage --corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`); the other figures of its rows did not move. The zcd figures are from zcd_block after the half-pulse repair.
+The pulse path's cells (302.5 nA, measured with the path held in reset) and the detector (50.2 nA) lead the control's static current at ff_hot. At typical transistors, 70 C, VDDL 1.32 V and VIN 2.5 V (the conditions of quiescent_hot) the same bench gives 101.0 nA of control static current, the pulse path 49.8, the detector 30.3, the reference 11.6 and the three comparators 6.6 nA, and 10.8 nA from VIN with the high-side switch at half its width (20.5 before). The idle deck there, split block by block in a scratch copy over two CLK32K periods before the switch changed, drew 67.4 nA in the pulse path's cells and 47.5 nA in the mode controller, some 115 nA of logic leakage and the charge of the clocked comparisons, more than the row allows by itself; the three attempts at it and the analysis are in doc/design-notes.md (quiescent and power-down current at 70 C). The high-side switch has half the width of the first plan, 1.15 ohm at tt, because its off current, channel leakage, was the VIN share of idle and power-down current at 70 C (19.5 of 20.5 nA). The leakage figures are from the leakage bench of 2026-12-26 (`make leakage`, and `signoff sim signoff/huaca_rail.toml leakage --corner tt --at temp=70 --at vdd=1.32 --at vin=2.5`); the other figures of its rows did not move. The zcd figures are from zcd_block after the half-pulse repair.
 
 ## Running it
 
