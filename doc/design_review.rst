@@ -303,3 +303,8 @@ The converter decks were read and rerun at other conditions outside CI. The repa
      - minor
      - The pin table says three edges, the wake_ready row names its deck's start, and the ripple row its three-period window.
      - read against rtl/mc.sv and the decks.
+   * - C16
+     - Quiescent and power-down current at 70 C: 194.58 and 38.71 nA.
+     - serious
+     - High-side switch halved; power-down met. Logic leakage alone (115 nA) exceeds quiescent's limit; three attempts recorded, row pending.
+     - powerdown_hot 28.86, quiescent_hot 184.85 nA (CI run of d44603d).

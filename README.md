@@ -63,28 +63,28 @@ While DVS is high each pulse takes its code from the comparison it follows. Two 
 
 ## Results
 
-Figures below come from the schematic (transistors, no layout yet), where a row names no other run. Each row's figures are from the clean-clone `.ci/run` of d3b2497 on 2026-12-26, the first with the detector's half-area mask capacitor, where a row names no other run.
+Figures below come from the schematic (transistors, no layout yet), where a row names no other run. Each row's figures are from the clean-clone `.ci/run` of d44603d on 2026-12-26, the first with the high-side switch at half its width, where a row names no other run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| quiescent | at most 100 nA | 77.79 | tt | transistors (idle) |
-| powerdown | at most 30 nA | 4.49 | tt | transistors (powerdown) |
-| quiescent_hot | at most 100 nA | 194.58, missed (20.50 from VIN, 174.08 from VDDL); pending | tt at 70 C | transistors (idle) |
-| powerdown_hot | at most 30 nA | 38.71, missed (20.73 from VIN, 17.98 from VDDL); pending | tt at 70 C | transistors (powerdown) |
-| efficiency_300u | at least 80% | 89.34 (tt), 89.87 (ss_cold), 86.14 (ff_hot) | all | transistors (load300) |
-| droop | at most 100 mV | 51.39 (tt), 56.20 (ss_cold), 56.94 (ff_hot) | all | transistors (droop) |
-| droop_mismatch | at most 100 mV | 50.01 to 52.08, each sample trimmed on its own draw | tt, 5 samples | transistors (droop) |
+| quiescent | at most 100 nA | 78.87 at 27 C, VDDL 1.2 V, VIN 1.8 V; 184.85 at 70 C, VDDL 1.32 V, VIN 2.5 V, missed (row quiescent_hot) | tt | transistors (idle) |
+| powerdown | at most 30 nA | 4.07 at 27 C, VDDL 1.2 V, VIN 1.8 V; 28.86 at 70 C, VDDL 1.32 V, VIN 2.5 V (row powerdown_hot) | tt | transistors (powerdown) |
+| quiescent_hot | at most 100 nA | 184.85, missed (10.76 from VIN, 174.08 from VDDL); pending | tt at 70 C | transistors (idle) |
+| powerdown_hot | at most 30 nA | 28.86 (10.88 from VIN, 17.98 from VDDL) | tt at 70 C | transistors (powerdown) |
+| efficiency_300u | at least 80% | 88.96 (tt), 88.94 (ss_cold), 86.40 (ff_hot) | all | transistors (load300) |
+| droop | at most 100 mV | 50.99 (tt), 55.60 (ss_cold), 56.55 (ff_hot) | all | transistors (droop) |
+| droop_mismatch | at most 100 mV | 49.64 to 51.71, each sample trimmed on its own draw | tt, 5 samples | transistors (droop) |
 | guard_band | 20 to 50 mV | 24.45 (tt), 24.09 (ss_cold), 28.81 (ff_hot) | all | transistors (droop) |
 | guard_band_mismatch | 20 to 50 mV | 24.02 to 25.99 | tt, 5 samples | transistors (droop) |
 | dvfs_settle | at most 25 us | not measured in CI, which stops every dvfs run at 1 minute. 10 uA: 5.53 (tt), 4.28 (ff_hot) in the clean-clone CI run of 469853a, whose dvfs runs had 40 minutes; 300 uA: 4.00 (ff_hot, 2,512 s of analysis, CI run of 4a2821d) and 5.66 (tt, scratch run of 2026-12-23); ss_cold has not finished within 80 minutes, nor within 180 with 9 to 12 runs sharing the 8 cores (dvfs_long with 180 minutes in a scratch copy, 2026-12-24), so the row is pending | all | transistors (dvfs) |
 | wakeup | at most 120 us | not built | all | model |
 | efficiency_10u | at least 75% | not built | all | model |
-| efficiency_mismatch | at least 80% | 89.16 to 89.38 | tt, 5 samples | transistors (load300) |
-| regulation_tt | at most 2% | 0.089 (0.6 V), 0.085 (0.8 V), 0.133 (1.0 V) | tt | transistors (load300) |
-| regulation | at most 2% | tt as above; ss_cold 1.092, 0.771, 0.404; ff_hot 0.153, 0.173, 0.029 | all | transistors (load300) |
-| regulation_mismatch | at most 2% | 0.083 to 0.176 | tt, 5 samples | transistors (load300) |
-| wake_ready (project row): PD release to READY, rail at 0.98 x VREF, no load | at most 120 us | 15.71 (tt), 27.93 (ss_cold), 8.92 (ff_hot); wake-up from VOUT 0 V (row wakeup) is not measured on transistors | all | transistors (wake) |
-| droop_ready (project row): a 10 uA to 5 mA step 1.9 us after READY | at most 100 mV | 36.15 (tt), 40.58 (ss_cold), 35.40 (ff_hot); the detector trips 3.40, 3.80 and 3.33 us after the step | all | transistors (ready_step) |
+| efficiency_mismatch | at least 80% | 88.82 to 88.98 | tt, 5 samples | transistors (load300) |
+| regulation_tt | at most 2% | 0.120 (0.6 V), 0.109 (0.8 V), 0.151 (1.0 V) | tt | transistors (load300) |
+| regulation | at most 2% | tt as above; ss_cold 1.135, 0.811, 0.512; ff_hot 0.078, 0.087, 0.080 | all | transistors (load300) |
+| regulation_mismatch | at most 2% | 0.108 to 0.198 | tt, 5 samples | transistors (load300) |
+| wake_ready (project row): PD release to READY, rail at 0.98 x VREF, no load | at most 120 us | 15.70 (tt), 27.92 (ss_cold), 8.91 (ff_hot); wake-up from VOUT 0 V (row wakeup) is not measured on transistors | all | transistors (wake) |
+| droop_ready (project row): a 10 uA to 5 mA step 1.9 us after READY | at most 100 mV | 36.16 (tt), 40.57 (ss_cold), 35.39 (ff_hot); the detector trips 3.40, 3.80 and 3.33 us after the step | all | transistors (ready_step) |
 | dvfs_settle_hivin (make dvfs-hivin, outside CI) | at most 25 us | 2.69, as a CI row in the clean-clone CI run of 469853a | ss at 70 C, VIN 2.5 V | transistors (dvfs) |
 | comparator_offset (project row) | within 5 mV at 3 sigma | -4.11 to +4.00, mean and 3 sigma | tt, 30 samples | transistors (sa_offset) |
 | bias_startup | at most 40 us | 10.17 to 33.12 (ss_cold worst) | all | transistors (bias_start) |
@@ -92,7 +92,7 @@ Figures below come from the schematic (transistors, no layout yet), where a row 
 | model_agreement | at most 3 points | not built | all | model |
 | mc_bench, mc_reset | 0 | not built | tt | logic |
 | mc_route, mc_slack_slow, mc_slack_fast | 0 / at least 0 ns | not built | tt | flow |
-| ripple (stretch) | at most 15 mV | 21.06 over three CLK32K periods, missed; the rail also walks between periods, and where a comparison fires two pulses in a row the peak to peak is larger | tt | transistors (load300) |
+| ripple (stretch) | at most 15 mV | 21.81 over three CLK32K periods, missed; the rail also walks between periods, and where a comparison fires two pulses in a row the peak to peak is larger | tt | transistors (load300) |
 | efficiency_1u (stretch) | at least 70% | not built | tt | model |
 
 Block figures, schematic, from `signoff sim` of the block benches on 2026-12-22, or on the date a row names:
@@ -123,7 +123,7 @@ On a fresh machine with the tools and the kit:
 - `make typical` builds the mode controller and runs every converter bench at the typical corner, printing its figures.
 - `bash .ci/run` installs what the checks use, builds from source, prints signoff/pending, and runs the tests (`make test`: pytest, then `signoff run` on signoff/huaca_rail.toml).
 
-A whole `bash .ci/run` on a clean clone of d3b2497 (8 cores, 2026-12-26 from 05:40, with one scratch run beside it for its first 1.3 minutes) took 73.1 minutes (4,385 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed and every failing row on signoff/pending. Its runs took some 570 run-minutes: droop 196 (8 runs, 19 to 30 minutes each), load300 138 (14 runs), sa_band_offset 45, powerdown 43, wake 39, ready_step 38, idle 35 and apg_clock_phase 26; the project rows start once every locked run has started, and ready_step at ss_cold, started at 54.5 minutes, ended last. On 2026-12-25 this machine took about twice as long for the same runs (droop 389, load300 265, powerdown 87, idle 72 and wake 70 run-minutes), when a clean clone of 8eeba74 (not in the history; 7f3cd27 has its decks), which has the same decks less the mask capacitor and with ready_step stopped at 1 minute, took 134.2 minutes (some 1,020 run-minutes); a CI run on such a day would not end within 120 minutes, and the CI runs of 0cdd75f and 838cb0e (2026-12-25, not in the history) did not end within the landing machine's 120. CI stops the dvfs runs at 1 minute, the droop and ready_step runs end 10.2 us after the step, the load300 runs above VDDL 1.1 V at their window's close (124.3 us), and each comparator trial at its decision; where a run's time goes, the changes tried and not taken, and the earlier CI runs are in doc/design-notes.md (CI time). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
+A whole `bash .ci/run` on a clean clone of d44603d (8 cores, 2026-12-26 from 14:15, with one scratch leakage run beside it for its first 20 minutes) took 76.0 minutes (4,558 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed and every failing row on signoff/pending; its runs took some 560 run-minutes. One on a clean clone of d3b2497 (8 cores, 2026-12-26 from 05:40, with one scratch run beside it for its first 1.3 minutes) took 73.1 minutes (4,385 s) and ended SIGNOFF OPEN, exit 0, with pytest's 59 tests passed and every failing row on signoff/pending. Its runs took some 570 run-minutes: droop 196 (8 runs, 19 to 30 minutes each), load300 138 (14 runs), sa_band_offset 45, powerdown 43, wake 39, ready_step 38, idle 35 and apg_clock_phase 26; the project rows start once every locked run has started, and ready_step at ss_cold, started at 54.5 minutes, ended last. On 2026-12-25 this machine took about twice as long for the same runs (droop 389, load300 265, powerdown 87, idle 72 and wake 70 run-minutes), when a clean clone of 8eeba74 (not in the history; 7f3cd27 has its decks), which has the same decks less the mask capacitor and with ready_step stopped at 1 minute, took 134.2 minutes (some 1,020 run-minutes); a CI run on such a day would not end within 120 minutes, and the CI runs of 0cdd75f and 838cb0e (2026-12-25, not in the history) did not end within the landing machine's 120. CI stops the dvfs runs at 1 minute, the droop and ready_step runs end 10.2 us after the step, the load300 runs above VDDL 1.1 V at their window's close (124.3 us), and each comparator trial at its decision; where a run's time goes, the changes tried and not taken, and the earlier CI runs are in doc/design-notes.md (CI time). The targets at tt were load300 8, dvfs 20 and droop 12 CPU minutes, and CI 60 minutes; all four are missed (bench_cpu_time in signoff/pending).
 
 `make dvfs-hivin` and `make dvfs-corners` run the dvfs deck with 90 minutes a run (bench dvfs_long), and `make typical` runs it at 10 and 300 uA.
 

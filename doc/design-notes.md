@@ -242,7 +242,8 @@ Failures met while building the first cut, each with its cause and the fix or th
 - Attempt 1, taken in part: the high-side switch at half its width (7 mm in 700 fingers) and the header as a 128 um sg13_hv_pmos at l 0.4 um, which leaks 0.17 nA at 70 C against 4.8 and matches the old header's on-resistance, about 150 ohm at VDDL 1.08 V at tt and 70 C and at ss and 0 C (scratch operating points); the header was taken out again (below). stage_block at tt: on-resistance 1.152 against 0.569 ohm, peak current 40.89 against 41.45 mA, dead times 1.88 and 2.06 ns against 1.95 and 2.08 ns. Scratch runs with both (`signoff sim`, 2026-12-26): powerdown at 70 C 24.31 nA (VIN 10.88, VDDL 13.43), and 19.27 nA at 70 C, VDDL 1.08 V, VIN 1.5 V (9.33, 9.93); idle at 70 C 184.42 nA (10.76, 173.66); load300 at tt 88.96%, regulation 0.109%, ripple 21.81 mV; droop at tt 50.99 mV, guard band 24.454 mV; wake_ready at tt 15.70 us; droop_ready at tt 36.155 mV. Leakage bench: VIN 0.41 (tt), 0.0069 (ss_cold) and 42.95 nA (ff_hot) against 0.78, 0.013 and 81.3; at the conditions of quiescent_hot 10.78 nA from VIN.
 - Attempt 2, not taken: the pulse path without its eight output buffers on CODE and MODE, the controller's own output gates driving those nets (scratch copy of attempt 1 with the split sources): 182.08 nA over the same two periods, the pulse path's pin 110.3 nA against 114.9 in the split run before attempt 1, so 4.6 nA. The controller's co-simulation needs real cells on its outputs, and the row stays missed by some 80 nA.
 - Attempt 3, not taken: the logic at a lower supply. The same split run with the pulse path's pin, which feeds the header and so the controller, on its own 1.0 V supply: the logic drew 77.8 nA (controller 30.8) against 114.9, and the rest of the macro 65.6 nA (VIN 10.76), some 143 nA in all if a regulator fed the logic at no cost. Its outputs then swing 1.0 V into blocks on VDDL and into the SoC, so it would need a level shifter on each of its sixteen output lines, a block that the specification does not name, and the row would still be missed by over 40 nA.
-- quiescent_hot stays in signoff/pending with attempt 1's figure. To meet it the logic has to draw under about 34 nA at 70 C, since the rest of the macro draws 65.6 nA there with attempt 1 (attempt 3's run), under a third of what the kit's cells draw for the same function, which takes logic on thick-oxide devices in place of the kit's cells, or a power gate with state retention between events; the specification names a cell-based pulse path and asks no new feature here.
+- quiescent_hot stays in signoff/pending with 184.85 nA (10.76 from VIN, 174.08 from VDDL; clean-clone CI run of d44603d). To meet it the logic has to draw under about 34 nA at 70 C, since the rest of the macro draws 65.6 nA there with attempt 1 (attempt 3's run), under a third of what the kit's cells draw for the same function, which takes logic on thick-oxide devices in place of the kit's cells, or a power gate with state retention between events; the specification names a cell-based pulse path and asks no new feature here.
 - In the clean-clone CI run of 9bb7178, which has attempt 1, the droop deck's step run of mismatch sample 5 at tt stopped with 'timestep too small' at 3.2295 us, in the supply ramp with VDDL at 0.39 V, just under the governor's ramp window at 0.4 V, where the main and band comparators' latches settle as their supply passes the thresholds (the band comparator xcmpf's q and qb moved 14 mV in the last step). The same run alone to 4 us (scratch copy of that run's deck, trim code 1) stopped at the same point at tmax 70 ns and passed at 49 and 91 ns. The window now opens at 0.3 V, and with it that run passed to 4 us at tmax 49, 70 and 91 ns. The CI run was stopped at 41 minutes, since that sample's row could no longer pass.
 - With the window at 0.3 V, the first 6 us of each converter deck, which hold the whole 0.3 to 0.4 V stretch of the ramp (scratch copies of the decks of the CI run of 9bb7178, which has the thick-oxide header, with their corner headers, the droop deck's trim run with trim code 6 and its step run with code 6, 2026-12-26): idle, powerdown, load300 at VREF 0.8 V, wake, ready_step and the droop deck's trim and step runs at tt, ss_cold and ff_hot, and the droop deck's trim and step runs of samples 1 to 5 at tt, each at tmax 49 and 91 ns, and the droop step runs at 70 ns at tt, ss_cold, ff_hot and samples 1 and 2: all 67 runs reached 6 us. At 70 ns the CI runs below hold every deck whole; whole runs at 49 and 91 ns were not made, and the ramp checks were not repeated once the header went back to sg13_lv_pmos.
 - In the clean-clone CI run of 21815b4 (hv header, switch at half width, window at 0.3 V) every converter run ended (idle 77.17 nA at 27 C and 184.42 nA at 70 C, powerdown 3.52 and 24.31 nA, efficiency at VREF 0.8 V 88.96 (tt), 88.94 (ss_cold) and 86.40% (ff_hot), droop 50.99, 55.60 and 56.55 mV, samples 49.64 to 51.69 mV), but apg_wake_forced stopped at tt (82 ns) and ss_cold (217 ns), after PD's rise and outside the bench's governor windows, where the stand-in one-shot ended a pulse. With its first window widened to PD's fall it ran through and counted 3 faults at each corner (tt, ss_cold, ff_hot; tmax 1.5, 2 and 2.5 ns): VDDSW was still 1.135 V at PD's release at tt, against 0.255 V with the 16 um sg13_lv_pmos, so the forced latches held no wrong state, and HSON and LSON reached 1.15 V before BIAS_OK. The bench forces busy high as PD rises, and pdoff, now driving about seven times the gate capacitance from its nor2b_1, loses the race to the forced busy, so the header stays on. The thick-oxide header was taken out, and the widened window with it: power-down at 70 C keeps the header's 4.8 nA, some 28.9 nA in all by the figures above. A thick-oxide header wants its own driver on pdoff, checked on apg_wake_forced at every corner, before it comes back.
+- The clean-clone CI run of d44603d (half-width switch, sg13_lv_pmos header, ramp window at 0.3 V; 2026-12-26 from 14:15, with one scratch leakage run beside it for its first 20 minutes) took 76.0 minutes (4,558 s) and ended SIGNOFF OPEN, exit 0, pytest's 59 tests passed and every failing row on signoff/pending. powerdown_hot 28.86 nA (10.88 from VIN, 17.98 from VDDL), met; quiescent_hot 184.85 nA (10.76, 174.08), missed; quiescent 78.87 nA and powerdown 4.07 nA at 27 C; the other rows are in the README. Its runs took some 560 run-minutes.
